@@ -1,0 +1,131 @@
+"""Shared parts of the command benches: environment, deck, ngspice run and data."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CLOCK_PERIOD = 1 / 60e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name, cast=float):
+    """A SIGNOFF_* variable; a bench never runs on a guessed value."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None or value == "":
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set; run this bench through signoff")
+    return cast(value)
+
+
+def run_folder():
+    folder = pathlib.Path(setting("dir", str))
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} does not exist")
+    return folder
+
+
+def link_cosim(folder, built):
+    """Link a compiled controller into the run folder under a lower-case name.
+
+    ngspice lowers the case of a path in sim_args, so an absolute path into the
+    project may not resolve. The link is relative to the folder ngspice runs in.
+    """
+    source = ROOT / built
+    if not source.is_file():
+        raise BenchError(f"{built} is missing; run make cosim")
+    name = re.sub(r"[^a-z0-9_]", "_", source.name.lower())
+    target = folder / name
+    if target.is_symlink() or target.exists():
+        target.unlink()
+    target.symlink_to(source)
+    return name
+
+
+def header_lines():
+    """The corner's header and the cells under test, read from the files signoff wrote."""
+    header = pathlib.Path(setting("header", str))
+    netlist = pathlib.Path(setting("netlist", str))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    cells = os.path.expandvars(STANDARD_CELLS)
+    if not pathlib.Path(cells).is_file():
+        raise BenchError(f"standard cells not found at {cells}")
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"']
+
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"mismatched xspice|cannot open|unable to open|undefined parameter|"
+                   r"too (few|many) parameters|no such vector|failed to", re.I | re.M)
+
+
+def run_ngspice(folder, deck_text, name="bench", minutes=60):
+    """Run one deck in batch mode; any error line or a missing data file fails the bench."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"ngspice ran past {minutes} minutes on {deck}") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+    found = ERROR.search(text)
+    if found:
+        line = text[found.start():].split("\n", 1)[0]
+        raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")
+    return text
+
+
+def read_columns(path, names):
+    """Read ngspice wrdata output (time, value pairs) into a dict of arrays, one time axis."""
+    path = pathlib.Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"no data in {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"garbled data in {path}: {error}") from error
+    if data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path} holds {data.shape[1]} columns, expected {2 * len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds non-finite values")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise BenchError(f"time in {path} is not monotonic")
+    return columns
+
+
+def at(columns, name, times):
+    """Values of one column at the given times (linear interpolation inside the run only)."""
+    time = columns["time"]
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise BenchError(f"asked for {name} outside the simulated time")
+    return np.interp(times, time, columns[name])
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main_guard(main):
+    try:
+        main()
+    except BenchError as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,136 @@
+"""Start-up trim bench: the controller's search on the comparator, then its offset before and after trim."""
+
+import numpy as np
+
+from benches.runner import (CLOCK_PERIOD, BenchError, header_lines, link_cosim, main_guard,
+                            read_columns, report, run_folder, run_ngspice, setting)
+from measure.threshold import threshold
+from measure.waveform import crossings, sample
+
+INPUT_UNIT = 10e-6          # volts per step of the sequencer's input code
+INPUT_ZERO = 16384
+CYCLES = 92
+PHASES = {1: "pretrim", 2: "full_code", 3: "trimmed"}
+
+
+def deck(vdd, vcm, cosim):
+    period = CLOCK_PERIOD
+    bits = " + ".join(f"{2 ** i}*v(code{i})" for i in range(15))
+    code_nodes = " ".join(f"code{i}" for i in range(14, -1, -1))
+    lines = ["* Flensar trim bench", *header_lines(), f".param vdd={vdd} vcm={vcm}", ""]
+    lines += [
+        "* supplies; the logic supply feeds only the standard cells",
+        "vvdd vdd 0 {vdd}",
+        "vvddd vddd 0 {vdd}",
+        "",
+        "* clock through a kit buffer, reset released between edges",
+        f"vclk clk_src 0 pulse(0 {{vdd}} 5n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
+        "xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
+        "vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd})",
+        "",
+        "* controller and bisection sequencer through d_cosim",
+        "abin [clk rst_src cmp] [clk_d rst_d cmp_d] bridge_in",
+        f"aseq [clk_d rst_d cmp_d] [cmp_en_d sign_d mag3_d mag2_d mag1_d mag0_d half_d ph1_d ph0_d {' '.join(f'c{i}_d' for i in range(14, -1, -1))}] sequencer",
+        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{cosim}"] delay=0.4n',
+        f".model bridge_in adc_bridge in_low={0.3 * vdd:.4g} in_high={0.7 * vdd:.4g} rise_delay=10p fall_delay=10p",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=100p t_fall=100p",
+        "aout [cmp_en_d sign_d mag3_d mag2_d mag1_d mag0_d half_d ph1_d ph0_d] "
+        "[cmp_en_l sign_l mag3_l mag2_l mag1_l mag0_l half_l ph1 ph0] bridge_out",
+        f"acode [{' '.join(f'c{i}_d' for i in range(14, -1, -1))}] [{code_nodes}] bridge_out",
+        "",
+        "* logic buffers into the analog blocks",
+        "xbcen cmp_en_l 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_2",
+        "xbsgn sign_l 0 0 vddd vddd trim_sign sky130_fd_sc_hd__buf_1",
+        "xbm3 mag3_l 0 0 vddd vddd trim_mag3 sky130_fd_sc_hd__buf_1",
+        "xbm2 mag2_l 0 0 vddd vddd trim_mag2 sky130_fd_sc_hd__buf_1",
+        "xbm1 mag1_l 0 0 vddd vddd trim_mag1 sky130_fd_sc_hd__buf_1",
+        "xbm0 mag0_l 0 0 vddd vddd trim_mag0 sky130_fd_sc_hd__buf_1",
+        "xbhf half_l 0 0 vddd vddd trim_half sky130_fd_sc_hd__buf_1",
+        "",
+        "* differential input from the sequencer's code, through 50 ohm a side;",
+        "* code zero puts both inputs on vcm, which is the shorted input of the search",
+        f"bdiff vdiff 0 v = {INPUT_UNIT:g}*(({bits})/{{vdd}} - {INPUT_ZERO})",
+        "binp inp_src 0 v = {vcm} + v(vdiff)/2",
+        "binn inn_src 0 v = {vcm} - v(vdiff)/2",
+        "rinp inp_src inp 50",
+        "rinn inn_src inn 50",
+        "",
+        "* clock generator and comparator; sampling and short lines idle",
+        "xclkgen clk 0 cmp_en 0 sample strobe short vdd 0 clock_gen",
+        "xcmp inp inn strobe trim_sign trim_mag3 trim_mag2 trim_mag1 trim_mag0 trim_half outp outn vdd 0 comparator",
+        "xbop outp 0 0 vddd vddd cmp sky130_fd_sc_hd__buf_2",
+        "xbon outn 0 0 vddd vddd outn_load sky130_fd_sc_hd__buf_2",
+        "",
+        ".control",
+        "save v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
+        f"tran 20p {5e-9 + CYCLES * period:.6g}",
+        "wrdata trim.dat v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def analyse(columns, vdd):
+    """Threshold of each phase, in volts, and the trim code the controller found."""
+    names = ["clk", "inp", "inn", "cmp", "ph1", "ph0", "sign", "mag3", "mag2", "mag1", "mag0"]
+    time = columns["time"]
+    edges = crossings(time, columns["clk"], vdd / 2, "rise")
+    if edges.size < CYCLES - 2:
+        raise BenchError(f"only {edges.size} clock edges in the run")
+    strobes = edges[:-1] + 0.45 * CLOCK_PERIOD          # input settled, strobe still low
+    captures = edges[1:] - 0.3e-9                        # decision held just before the capture edge
+    difference = sample(time, columns["inp"] - columns["inn"], strobes)
+    decision = sample(time, columns["cmp"], captures)
+    phase = 2 * (sample(time, columns["ph1"], strobes) > vdd / 2) + (sample(time, columns["ph0"], strobes) > vdd / 2)
+    if np.any(np.abs(decision - vdd / 2) < 0.2 * vdd):
+        raise BenchError("the comparator output was undecided at a capture edge")
+    decision = (decision > vdd / 2).astype(int)
+
+    found = {}
+    for number, name in PHASES.items():
+        chosen = np.nonzero(phase == number)[0]
+        if chosen.size < 10:
+            raise BenchError(f"phase {name} has only {chosen.size} cycles")
+        # The first strobe of a phase only flushes the previous trim setting.
+        chosen = chosen[1:]
+        try:
+            found[name], _ = threshold(difference[chosen], decision[chosen])
+        except ValueError as error:
+            raise BenchError(f"phase {name}: {error}") from error
+
+    end = edges[-1]
+    bits = [sample(time, columns[name], [end])[0] > vdd / 2 for name in names[6:]]
+    sign, magnitude = int(bits[0]), int("".join(str(int(bit)) for bit in bits[1:]), 2)
+    return found, sign, magnitude
+
+
+def main():
+    vdd, vcm = setting("vdd"), setting("vcm")
+    limit, stretch = setting("residual_limit_mv"), setting("stretch_limit_mv")
+    folder = run_folder()
+    cosim = link_cosim(folder, "build/cosim/trim_sequencer")
+    run_ngspice(folder, deck(vdd, vcm, cosim), "trim", minutes=20)
+    names = ["clk", "inp", "inn", "cmp", "ph1", "ph0", "sign", "mag3", "mag2", "mag1", "mag0"]
+    found, sign, magnitude = analyse(read_columns(folder / "trim.dat", names), vdd)
+
+    pretrim = found["pretrim"] * 1e3
+    residual = found["trimmed"] * 1e3
+    # The full code is applied in the direction that the pre-trim offset needs,
+    # so its shift counts only in that direction.
+    needed = 1 if pretrim < 0 else -1
+    shift = (found["full_code"] - found["pretrim"]) * 1e3 * needed
+    report({
+        "residual_within_limit": float(abs(residual) <= limit),
+        "residual_within_stretch_limit": float(abs(residual) <= stretch),
+        "residual_offset_mv": residual,
+        "pretrim_offset_mv": abs(pretrim),
+        "pretrim_signed_offset_mv": pretrim,
+        "range_margin_mv": shift - abs(pretrim),
+        "trim_step_mv": shift / 15,
+        "trim_code": 16 * sign + magnitude,
+    })
+
+
+if __name__ == "__main__":
+    main_guard(main)
