@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure.crossing import MeasureError, crossings, load_wrdata, run_folder, value_at
+from measure.waveform import MeasureError, crossings, load_wrdata, run_folder, value_at
 
 NAMES = ["strobe", "vdiff", "outp", "outn", "vdd"]
 LARGE_INPUT = 0.05  # V, splits the +-input_mv strobes from the +-300 mV ones
