@@ -91,8 +91,8 @@ xdn top_n vref dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1
 + dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1 dac_lo0 vdd vddd vss dac_side
 
 * reference
-* The pin-to-array route is not drawn yet, so 300 fF stands in as a wire estimate.
-cvref_wire vref vss 300f
+* The pin-to-array route is not drawn yet, so 150 fF stands in as a wire estimate.
+cvref_pin vref vss 150f
 xdecap vref vss vref_decap
 
 * timing
