@@ -25,7 +25,7 @@ OUTPUTS = (["sample_en", "cmp_en", "short_en"] + [f"dac_hi{bit}" for bit in rang
            + [f"dac_lo{bit}" for bit in range(8, -1, -1)]
            + ["trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0", "trim_half"]
            + [f"dout{bit}" for bit in range(9, -1, -1)] + ["dvalid", "ready"])
-CORE_INPUTS = OUTPUTS[:29]
+CORE_INPUTS = OUTPUTS[:27]
 DRIVER_NODES = ["xcore.xdp.a8", "xcore.xdp.b8", "xcore.xdn.a8", "xcore.xdn.b8"]
 
 

@@ -98,8 +98,8 @@ module trim_sequencer #(
       end
       default: begin
         cmp_en     = 1'b1;
-        trim_sign  = ctrl_trim_code[4];
-        trim_mag   = ctrl_trim_code[3:0];
+        trim_sign  = ctrl_trim_sign;
+        trim_mag   = ctrl_trim_mag;
         trim_half  = 1'b0;
         input_code = 15'(16384 + middle);
       end

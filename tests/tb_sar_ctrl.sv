@@ -12,6 +12,7 @@ module tb_sar_ctrl;
     real offset_mv = 0.0;     // comparator threshold before trim
     real trim_step_mv = 2.0;
     real vin_mv = 0.0;        // differential input, held from reset on
+    int  contrary_mask = 0;   // trim strobe slots (bits 0 to 4) that decide the wrong way
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -50,12 +51,19 @@ module tb_sar_ctrl;
         trim_shift = sign ? shift : -shift;
     endfunction
 
-    // The decision is latched at the strobe and held until the next one.
+    // The decision is latched at the strobe and held until the next one. With
+    // at most two contrary slots a vote still has a true majority.
+    int trim_strobe = 0;
+
     always @(negedge clk) begin
         if (cmp_en) begin
+            logic contrary;
             vtop = short_en ? 0.0 : vsampled + dac_shift(dac_hi, dac_lo);
             threshold = offset_mv * 1e-3 + trim_shift(trim_sign, trim_mag, trim_half);
-            cmp <= #2 (vtop > threshold);
+            contrary = !ready && contrary_mask[trim_strobe % 5];
+            if (!ready)
+                trim_strobe++;
+            cmp <= #2 (vtop > threshold) ^ contrary;
         end
     end
 
@@ -170,6 +178,10 @@ module tb_sar_ctrl;
         void'($value$plusargs("offset_mv=%f", offset_mv));
         void'($value$plusargs("trim_step_mv=%f", trim_step_mv));
         void'($value$plusargs("vin_mv=%f", vin_mv));
+        void'($value$plusargs("contrary_mask=%d", contrary_mask));
+        if ($countones(contrary_mask[4:0]) > 2) begin
+            $fatal(1, "contrary_mask %b leaves no true majority", contrary_mask[4:0]);
+        end
         reference_trim();
         reference_conversion();
 

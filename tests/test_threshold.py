@@ -48,3 +48,24 @@ def test_swapped_decision_polarity_is_caught():
 def test_bad_inputs_raise(inputs, decisions):
     with pytest.raises(ValueError):
         threshold(np.array(inputs), np.array(decisions))
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5], [5, 4, 3, 2, 1, 0], [3, 0, 5, 1, 4, 2]])
+def test_closest_pair_across_the_threshold_is_used(order):
+    inputs = np.array([-2.0, -0.7, -0.5, 0.3, 1.1, 2.0])
+    decisions = np.array([0, 0, 0, 1, 1, 1])
+    estimate, width = threshold(inputs[order], decisions[order])
+    assert estimate == pytest.approx(-0.1)
+    assert width == pytest.approx(0.8)
+
+
+def test_boolean_decisions_are_accepted():
+    inputs, decisions = bisect(-2.2)
+    estimate, _ = threshold(inputs, np.array(decisions, dtype=bool))
+    assert estimate == pytest.approx(-2.2, abs=1e-3)
+
+
+def test_one_wrong_decision_inside_the_range_raises():
+    inputs = [-1.0, -0.2, 0.1, 0.4, 1.0]
+    with pytest.raises(ValueError, match="inconsistent"):
+        threshold(inputs, [0, 1, 0, 1, 1])

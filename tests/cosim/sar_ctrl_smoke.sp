@@ -2,6 +2,8 @@
 
 .param vdd=1.8 vref=1.2 tclk={1/60e6}
 .param vin=0.406640625 offset=-10e-3 trim_step=2e-3
+* vin is 173.5 LSB above mid-scale and the offset is five trim steps below
+* zero, so both conversions must give dout 685 and the trim code must be 21.
 
 * SUPPLY, CLOCK AND RESET
 vvdd vdd 0 {vdd}

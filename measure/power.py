@@ -1,0 +1,36 @@
+"""Mean power delivered by a supply over a window of a transient run."""
+
+import numpy as np
+
+from measure.waveform import MeasureError, sample
+
+
+def average_power(time, current, voltage, start, stop):
+    """Mean power that a voltage source delivers between start and stop.
+
+    current is ngspice's i(source), positive into the + terminal, so a source
+    that delivers power shows a negative current; the result is then positive.
+    voltage is the source's voltage, one value or one a time point.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if voltage.ndim == 0:
+        voltage = np.full(time.shape, float(voltage))
+    if time.ndim != 1 or current.shape != time.shape or voltage.shape != time.shape:
+        raise MeasureError("time, current and voltage must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise MeasureError("time, current or voltage holds non-finite values")
+    start, stop = float(start), float(stop)
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or not finite")
+    if time.size < 2 or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the data")
+
+    delivered = -voltage * current
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    power = np.concatenate((sample(time, delivered, [start]), delivered[inside],
+                            sample(time, delivered, [stop])))
+    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
+    return float(energy / (stop - start))

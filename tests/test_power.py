@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from measure.power import average_power
+from measure.waveform import MeasureError
+
+PERIOD = 200e-9
+RISE, WIDTH, FALL = 1e-9, 30e-9, 2e-9
+PEAK = 150e-6
+
+
+def pulse_train(periods=6, seed=5):
+    """Supply current of a source that delivers PEAK in trapezoid pulses, on a random grid."""
+    corners = []
+    for index in range(periods):
+        start = index * PERIOD + 20e-9
+        corners += [start, start + RISE, start + RISE + WIDTH, start + RISE + WIDTH + FALL]
+    end = periods * PERIOD
+    random = np.random.default_rng(seed).uniform(0, end, 4000)
+    time = np.unique(np.concatenate(([0.0, end], corners, random)))
+    shape = np.zeros_like(time)
+    for index in range(periods):
+        start = index * PERIOD + 20e-9
+        shape += np.interp(time, [start, start + RISE, start + RISE + WIDTH, start + RISE + WIDTH + FALL],
+                           [0, 1, 1, 0], left=0, right=0)
+    return time, -PEAK * shape
+
+
+def test_pulse_train_mean_power():
+    time, current = pulse_train()
+    expected = 1.8 * PEAK * (WIDTH + (RISE + FALL) / 2) / PERIOD
+    power = average_power(time, current, 1.8, PERIOD, 5 * PERIOD)
+    assert power == pytest.approx(expected, rel=1e-3)
+    assert power > 0
+
+
+def test_absorbing_source_reads_negative():
+    time, current = pulse_train()
+    assert average_power(time, -current, 1.8, 0, 6 * PERIOD) == pytest.approx(
+        -average_power(time, current, 1.8, 0, 6 * PERIOD))
+
+
+def test_window_edges_inside_pulses():
+    time, current = pulse_train()
+    start = 2 * PERIOD + 20e-9 + RISE + 10e-9
+    stop = 3 * PERIOD + 20e-9 + RISE + 5e-9
+    energy = 1.8 * PEAK * ((WIDTH - 10e-9 + FALL / 2) + (RISE / 2 + 5e-9))
+    assert average_power(time, current, 1.8, start, stop) == pytest.approx(energy / (stop - start), rel=1e-3)
+
+
+def test_voltage_per_point_is_used():
+    time = np.array([0.0, 1e-9, 4e-9, 10e-9])
+    current = np.full(4, -2e-3)
+    voltage = 1.0 + 1e8 * time
+    assert average_power(time, current, voltage, 0.0, 10e-9) == pytest.approx(2e-3 * 1.5)
+    assert average_power(time, current, voltage, 0.0, 4e-9) == pytest.approx(2e-3 * 1.2)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 100e-9), (0.0, 1.3e-6), (100e-9, 100e-9), (200e-9, 100e-9),
+                                         (0.0, np.nan)])
+def test_window_outside_or_empty_raises(start, stop):
+    time, current = pulse_train()
+    with pytest.raises(MeasureError):
+        average_power(time, current, 1.8, start, stop)
+
+
+def test_garbled_input_raises():
+    time, current = pulse_train()
+    with pytest.raises(MeasureError):
+        average_power(time, current[:-1], 1.8, 0, PERIOD)
+    with pytest.raises(MeasureError):
+        average_power(time, current, np.full(3, 1.8), 0, PERIOD)
+    broken = current.copy()
+    broken[7] = np.nan
+    with pytest.raises(MeasureError):
+        average_power(time, broken, 1.8, 0, PERIOD)
+    with pytest.raises(MeasureError):
+        average_power(time[::-1], current, 1.8, 0, PERIOD)
