@@ -4,6 +4,7 @@ import numpy as np
 
 from benches.runner import (CLOCK_PERIOD, ROOT, BenchError, header_lines, link_cosim, main_guard,
                             read_columns, report, run_folder, run_ngspice, setting)
+from measure.adc import plate_difference
 from measure.codes import decode_codes, endpoint_fit
 from measure.power import average_power
 from measure.waveform import MeasureError, crossings, sample
@@ -223,7 +224,7 @@ def main():
         error, _, _ = endpoint_fit(inputs, codes)
 
         strobe = edge(FIRST_TRIM_STROBE) + CLOCK_PERIOD / 2
-        plate = sample(time, columns["top_p"] - columns["top_n"], [strobe])[0]
+        plate = plate_difference(time, columns["top_p"], columns["top_n"], strobe, NOMINAL_LSB)
 
         bits = [sample(time, columns[name], [stop])[0] > vdd / 2
                 for name in ("trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0")]
@@ -239,7 +240,7 @@ def main():
     figures = {
         "dc_error_lsb": error,
         "analog_power_uw": power * 1e6,
-        "trim_plate_difference_lsb": abs(plate) / NOMINAL_LSB,
+        "trim_plate_difference_lsb": plate,
         "driver_delay_ns": delay * 1e9,
         "trim_code": trim_code,
         "top_plate_gain": gains["vcm"],
