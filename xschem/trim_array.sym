@@ -18,22 +18,22 @@ L 4 -120 -80 -100 -80 {}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=xn dir=inout}
 T {xn} -95 -86 0 0 0.2 0.2 {}
 L 4 -120 -60 -100 -60 {}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=trim_sign dir=inout}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=trim_sign dir=in}
 T {trim_sign} -95 -66 0 0 0.2 0.2 {}
 L 4 -120 -40 -100 -40 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=trim_mag3 dir=inout}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=trim_mag3 dir=in}
 T {trim_mag3} -95 -46 0 0 0.2 0.2 {}
 L 4 -120 -20 -100 -20 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=trim_mag2 dir=inout}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=trim_mag2 dir=in}
 T {trim_mag2} -95 -26 0 0 0.2 0.2 {}
 L 4 -120 0 -100 0 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=trim_mag1 dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=trim_mag1 dir=in}
 T {trim_mag1} -95 -6 0 0 0.2 0.2 {}
 L 4 -120 20 -100 20 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=trim_mag0 dir=inout}
+B 5 -122.5 17.5 -117.5 22.5 {name=trim_mag0 dir=in}
 T {trim_mag0} -95 14 0 0 0.2 0.2 {}
 L 4 -120 40 -100 40 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=trim_half dir=inout}
+B 5 -122.5 37.5 -117.5 42.5 {name=trim_half dir=in}
 T {trim_half} -95 34 0 0 0.2 0.2 {}
 L 4 -120 60 -100 60 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=vdd dir=inout}

@@ -30,3 +30,13 @@ tens of picoseconds, so a junction is briefly forward biased. Holding the bottom
 into tracking reduced the dip to -0.25 V but put 2.1 V across its driver's gate oxide, so that
 change was reverted. The dip stays open and is listed in signoff/pending with the sampler's stress
 run.
+
+## Co-simulated controller hung the simulator
+
+The first controller wrapper had one 39-bit output vector. The smoke deck stopped advancing at
+217 ns, just after an edge in the trim where several low bits changed, and sample_en, short_en and
+cmp_en never left 0 V. The Icarus shim of ngspice 45's d_cosim holds 32 bits a port, so bits 38 to
+32 never reached the simulator, and its bit loop shifts by the port width, which is undefined past
+32 bits and never ends. The wrapper now has two output ports of 7 and 32 bits, which d_cosim joins
+in declaration order, so the instance's 39 nodes are unchanged. The smoke deck then runs in about
+1 s. Every d_cosim port in the project is kept to 32 bits or fewer.
