@@ -37,9 +37,12 @@ xpch pch_src vss vss vdd vdd pch sky130_fd_sc_hd__buf_2
 xpchb pch vss vss vdd vdd pch_b sky130_fd_sc_hd__inv_2
 
 * TOP PLATES
-* Stand-in for the cdac top plates until spice/cdac.spice is generated.
-xplate_p top_p vss sky130_fd_pr__cap_mim_m3_1 W=37.4 L=37.4 MF=1
-xplate_n top_n vss sky130_fd_pr__cap_mim_m3_1 W=37.4 L=37.4 MF=1
+* Both CDAC sides in their sampling state: vref halves and the LSB on vref,
+* ground halves and the dummy on vss.
+vvref vref_src 0 {vref}
+rvref vref_src vref 20
+xplate_p top_p vref vss vref vref vref vref vref vref vref vref vss vss vss vss vss vss vss vss vref cdac
+xplate_n top_n vref vss vref vref vref vref vref vref vref vref vss vss vss vss vss vss vss vss vref cdac
 
 * SWITCHES
 * The precharge switch is wide and low-threshold because it must move 2.8 pF
