@@ -5,70 +5,72 @@
 * DRIVER GROUPS
 * One cdac_driver is sized for eight units, so larger bits repeat it
 * (no m= on our own subcircuits, every copy stays a separate instance).
-.subckt cdac_driver_x2 in out vref vdd vss
-xd1 in out vref vdd vss cdac_driver
-xd2 in out vref vdd vss cdac_driver
+.subckt cdac_driver_x2 in out vref vss
+xd1 in out vref vss cdac_driver
+xd2 in out vref vss cdac_driver
 .ends cdac_driver_x2
 
-.subckt cdac_driver_x4 in out vref vdd vss
-xd1 in out vref vdd vss cdac_driver_x2
-xd2 in out vref vdd vss cdac_driver_x2
+.subckt cdac_driver_x4 in out vref vss
+xd1 in out vref vss cdac_driver_x2
+xd2 in out vref vss cdac_driver_x2
 .ends cdac_driver_x4
 
-.subckt cdac_driver_x8 in out vref vdd vss
-xd1 in out vref vdd vss cdac_driver_x4
-xd2 in out vref vdd vss cdac_driver_x4
+.subckt cdac_driver_x8 in out vref vss
+xd1 in out vref vss cdac_driver_x4
+xd2 in out vref vss cdac_driver_x4
 .ends cdac_driver_x8
 
-.subckt cdac_driver_x16 in out vref vdd vss
-xd1 in out vref vdd vss cdac_driver_x8
-xd2 in out vref vdd vss cdac_driver_x8
+.subckt cdac_driver_x16 in out vref vss
+xd1 in out vref vss cdac_driver_x8
+xd2 in out vref vss cdac_driver_x8
 .ends cdac_driver_x16
 
 * ONE SIDE OF THE DAC
 * a<k> is the vref half of bit k and falls when down<k> is high, b<k> is the
 * ground half and rises when up<k> is high. The up lines pass an inverter,
 * because cdac_driver inverts and the ground half must follow up<k>.
-.subckt dac_side top vref down8 down7 down6 down5 down4 down3 down2 down1 up8 up7 up6 up5 up4 up3 up2 up1 lsb_down vdd vddd vss
+.subckt dac_side top vref down8 down7 down6 down5 down4 down3 down2 down1 up8 up7 up6 up5 up4 up3 up2 up1 lsb_down vdd vss
 xc top vref vss a8 a7 a6 a5 a4 a3 a2 a1 b8 b7 b6 b5 b4 b3 b2 b1 a0 cdac
 
-* logic buffers from the controller
-xba8 down8 vss vss vddd vddd da8 sky130_fd_sc_hd__buf_4
-xba7 down7 vss vss vddd vddd da7 sky130_fd_sc_hd__buf_4
-xba6 down6 vss vss vddd vddd da6 sky130_fd_sc_hd__buf_2
-xba5 down5 vss vss vddd vddd da5 sky130_fd_sc_hd__buf_2
-xba4 down4 vss vss vddd vddd da4 sky130_fd_sc_hd__buf_2
-xba3 down3 vss vss vddd vddd da3 sky130_fd_sc_hd__buf_2
-xba2 down2 vss vss vddd vddd da2 sky130_fd_sc_hd__buf_2
-xba1 down1 vss vss vddd vddd da1 sky130_fd_sc_hd__buf_2
-xba0 lsb_down vss vss vddd vddd da0 sky130_fd_sc_hd__buf_2
-xbb8 up8 vss vss vddd vddd db8 sky130_fd_sc_hd__inv_4
-xbb7 up7 vss vss vddd vddd db7 sky130_fd_sc_hd__inv_4
-xbb6 up6 vss vss vddd vddd db6 sky130_fd_sc_hd__inv_2
-xbb5 up5 vss vss vddd vddd db5 sky130_fd_sc_hd__inv_2
-xbb4 up4 vss vss vddd vddd db4 sky130_fd_sc_hd__inv_2
-xbb3 up3 vss vss vddd vddd db3 sky130_fd_sc_hd__inv_2
-xbb2 up2 vss vss vddd vddd db2 sky130_fd_sc_hd__inv_2
-xbb1 up1 vss vss vddd vddd db1 sky130_fd_sc_hd__inv_2
+* buffers from the controller
+* They drive the bottom-plate drivers' gates, so they run from the analog
+* supply and their power counts with the DAC's.
+xba8 down8 vss vss vdd vdd da8 sky130_fd_sc_hd__buf_4
+xba7 down7 vss vss vdd vdd da7 sky130_fd_sc_hd__buf_4
+xba6 down6 vss vss vdd vdd da6 sky130_fd_sc_hd__buf_2
+xba5 down5 vss vss vdd vdd da5 sky130_fd_sc_hd__buf_2
+xba4 down4 vss vss vdd vdd da4 sky130_fd_sc_hd__buf_2
+xba3 down3 vss vss vdd vdd da3 sky130_fd_sc_hd__buf_2
+xba2 down2 vss vss vdd vdd da2 sky130_fd_sc_hd__buf_2
+xba1 down1 vss vss vdd vdd da1 sky130_fd_sc_hd__buf_2
+xba0 lsb_down vss vss vdd vdd da0 sky130_fd_sc_hd__buf_2
+xbb8 up8 vss vss vdd vdd db8 sky130_fd_sc_hd__inv_4
+xbb7 up7 vss vss vdd vdd db7 sky130_fd_sc_hd__inv_4
+xbb6 up6 vss vss vdd vdd db6 sky130_fd_sc_hd__inv_2
+xbb5 up5 vss vss vdd vdd db5 sky130_fd_sc_hd__inv_2
+xbb4 up4 vss vss vdd vdd db4 sky130_fd_sc_hd__inv_2
+xbb3 up3 vss vss vdd vdd db3 sky130_fd_sc_hd__inv_2
+xbb2 up2 vss vss vdd vdd db2 sky130_fd_sc_hd__inv_2
+xbb1 up1 vss vss vdd vdd db1 sky130_fd_sc_hd__inv_2
 
 * bottom-plate drivers, one unit driver per eight elements
-xda8 da8 a8 vref vdd vss cdac_driver_x16
-xda7 da7 a7 vref vdd vss cdac_driver_x8
-xda6 da6 a6 vref vdd vss cdac_driver_x4
-xda5 da5 a5 vref vdd vss cdac_driver_x2
-xda4 da4 a4 vref vdd vss cdac_driver
-xda3 da3 a3 vref vdd vss cdac_driver
-xda2 da2 a2 vref vdd vss cdac_driver
-xda1 da1 a1 vref vdd vss cdac_driver
-xda0 da0 a0 vref vdd vss cdac_driver
-xdb8 db8 b8 vref vdd vss cdac_driver_x16
-xdb7 db7 b7 vref vdd vss cdac_driver_x8
-xdb6 db6 b6 vref vdd vss cdac_driver_x4
-xdb5 db5 b5 vref vdd vss cdac_driver_x2
-xdb4 db4 b4 vref vdd vss cdac_driver
-xdb3 db3 b3 vref vdd vss cdac_driver
-xdb2 db2 b2 vref vdd vss cdac_driver
-xdb1 db1 b1 vref vdd vss cdac_driver
+xda8 da8 a8 vref vss cdac_driver_x16
+xda7 da7 a7 vref vss cdac_driver_x8
+xda6 da6 a6 vref vss cdac_driver_x4
+xda5 da5 a5 vref vss cdac_driver_x2
+xda4 da4 a4 vref vss cdac_driver
+xda3 da3 a3 vref vss cdac_driver
+xda2 da2 a2 vref vss cdac_driver
+xda1 da1 a1 vref vss cdac_driver
+xda0 da0 a0 vref vss cdac_driver
+xdb8 db8 b8 vref vss cdac_driver_x16
+xdb7 db7 b7 vref vss cdac_driver_x8
+xdb6 db6 b6 vref vss cdac_driver_x4
+xdb5 db5 b5 vref vss cdac_driver_x2
+xdb4 db4 b4 vref vss cdac_driver
+xdb3 db3 b3 vref vss cdac_driver
+xdb2 db2 b2 vref vss cdac_driver
+xdb1 db1 b1 vref vss cdac_driver
 .ends dac_side
 
 * CORE
@@ -86,9 +88,9 @@ xshort top_p top_n short vdd vss short_switch
 
 * split-half DAC
 xdp top_p vref dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1
-+ dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1 dac_hi0 vdd vddd vss dac_side
++ dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1 dac_hi0 vdd vss dac_side
 xdn top_n vref dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1
-+ dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1 dac_lo0 vdd vddd vss dac_side
++ dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1 dac_lo0 vdd vss dac_side
 
 * reference
 * The pin-to-array route is not drawn yet, so 150 fF stands in as a wire estimate.
