@@ -40,3 +40,54 @@ cmp_en never left 0 V. The Icarus shim of ngspice 45's d_cosim holds 32 bits a p
 32 bits and never ends. The wrapper now has two output ports of 7 and 32 bits, which d_cosim joins
 in declaration order, so the instance's 39 nodes are unchanged. The smoke deck then runs in about
 1 s. Every d_cosim port in the project is kept to 32 bits or fewer.
+
+## Comparator output latch loaded the decision nodes unevenly
+
+The first comparator gave a wrong decision at +2.3 mV at tt. Its NAND output latch hung straight
+on the latch nodes, whose gate load then depended on the state being held, and the first stage
+discharged about 20 fF in 0.15 ns, so it integrated too briefly. Inverters now isolate a NOR
+latch, each first-stage node carries a MIM load (about 44 fF in all), and the stage-1 tail was cut
+from 4 to 2 um.
+
+## First-stage loads too large
+
+MIM loads of 4 um by 4 um gave 63 fF on each first-stage node, which slows the decision for no
+noise benefit that the limit needs. They are 2.7 um by 2.7 um, for 44 fF at tt.
+
+## Trim step too small, then an offset that followed trim_sign
+
+Trim units of W 0.42 um and L 0.15 um gave 0.44 mV for weight 1 and about 0.9 mV a step on
+average, under the 1.2 mV floor. The unit length was raised to 0.22 um (2.32 mV for weight 1 at
+tt). The select logic then drove the units from NAND outputs, which held a unit's channel high
+through one or two PMOS devices depending on which input was low, so the two sides differed and
+the comparator showed 0.56 mV at code zero that changed with trim_sign. Each unit group is now
+driven by an inverter sized with its weight, and the code-zero offset is 0.024 mV, one bisection
+step.
+
+## Multi-finger trim units stopped the simulator
+
+Trim devices drawn as 16 fingers of W 6.72 um and L 0.15 um hit BSIM4's fatal parameter check in
+ngspice (a negative mobility in one bin). The units are repeated single-finger instances.
+
+## Kickback bench could not precharge at slow and cold
+
+A standard-threshold precharge gate of W 10 um did not move 2.8 pF from +2.3 mV to -2.3 mV within
+13 ns at slow_cold, so both measured windows had the same polarity and the measurement stopped.
+The bench's precharge gate is low-threshold and 40 um wide.
+
+## Whole-circuit bench ran for 49 minutes a corner
+
+The first full run at tt took 49 minutes of CPU. ngspice limits its step to the print step, here
+20 ps, and XSPICE sets trtol to 1, which cannot be raised. Each of the 138 unit bottom-plate drivers
+also carried its own buffer, so drivers were 828 of the 1347 transistors. The buffers inside the
+drivers were removed (the core's standard-cell buffers drive the driver gates, from the analog
+supply) and the print step is 100 ps. The same run then took 12 minutes with the same eight codes
+and a power figure within 4%.
+
+## Trim sequencer clocked twice a cycle
+
+The first trim bench run at tt found the search over by cycle 21 and phases of seven cycles. Its
+input bridge had an unknown band between 0.3 vdd and 0.7 vdd. A clock edge passing through that
+band reaches Icarus as 0 to x to 1, and each step is a rising edge in Verilog, so every register
+moved twice a cycle. Both benches' bridges now switch at vdd/2 with no band, as the whole-circuit
+bench already did.
