@@ -1,11 +1,11 @@
 """Decision time and wrong decisions from the decision bench waveform."""
 
 import os
-import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, load_wrdata, run_folder, value_at
+from measure.waveform import (MeasureError, crossings, guarded, load_wrdata,
+                              print_figures, run_folder, value_at)
 
 NAMES = ["strobe", "vdiff", "outp", "outn", "vdd"]
 LARGE_INPUT = 0.05  # V, splits the +-input_mv strobes from the +-300 mV ones
@@ -58,14 +58,8 @@ def analyse(time, waves):
 
 
 def main():
-    time, waves = load_wrdata(os.path.join(run_folder(), "decision.txt"), NAMES)
-    for name, value in analyse(time, waves).items():
-        print(f"{name} = {value:.4g}")
+    print_figures(analyse(*load_wrdata(os.path.join(run_folder(), "decision.txt"), NAMES)))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"decision: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded("decision", main)

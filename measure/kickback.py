@@ -1,11 +1,11 @@
 """Differential kickback on the floating top plates from the kickback bench waveform."""
 
 import os
-import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, load_wrdata, run_folder, value_at
+from measure.waveform import (MeasureError, crossings, guarded, load_wrdata,
+                              print_figures, run_folder, value_at)
 
 NAMES = ["strobe", "precharge", "top_p", "top_n", "vdd"]
 LEVELS = ["kickback_mv", "kickback_23mv_mv", "kickback_600mv_mv"]
@@ -63,14 +63,8 @@ def analyse(time, waves):
 
 
 def main():
-    time, waves = load_wrdata(os.path.join(run_folder(), "kickback.txt"), NAMES)
-    for name, value in analyse(time, waves).items():
-        print(f"{name} = {value:.4g}")
+    print_figures(analyse(*load_wrdata(os.path.join(run_folder(), "kickback.txt"), NAMES)))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"kickback: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded("kickback", main)

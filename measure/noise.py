@@ -1,11 +1,10 @@
 """Input-referred comparator noise from the noise bench's spectra and window."""
 
 import os
-import sys
 
 import numpy as np
 
-from measure.waveform import MeasureError, load_wrdata, run_folder
+from measure.waveform import (MeasureError, guarded, load_wrdata, print_figures, run_folder)
 
 
 def read_window(path):
@@ -79,13 +78,8 @@ def analyse(folder):
 
 
 def main():
-    for name, value in analyse(run_folder()).items():
-        print(f"{name} = {value:.4g}")
+    print_figures(analyse(run_folder()))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    guarded("noise", main)

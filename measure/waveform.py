@@ -1,6 +1,7 @@
 """Crossing times and sampled values on ngspice's non-uniform time grid."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -75,3 +76,18 @@ def sample(time, value, times):
 
 def value_at(time, value, instant):
     return float(sample(time, value, [instant])[0])
+
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+def guarded(bench, action):
+    """Run a post script's action; a measurement error fails the run with its reason."""
+    try:
+        action()
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
