@@ -32,9 +32,10 @@ part that will bring it. Figures quoted here come from the runs named in README.
      - Serious
      - trim_half adds half a step on the opposite node during the magnitude tests, so the kept code
        is rounded. Step 1.2 to 3.0 mV at every corner, 15 steps at least the worst offset.
-     - trim bench, rows residual_offset, trim_range, pretrim_offset (runs now). The controller
-       bench on the model with offsets of (m + 0.4) and (m + 0.6) steps comes with the model
-       (pending).
+     - trim bench, rows residual_offset, trim_range, pretrim_offset (runs now). At slow_cold one
+       sample of 20 exceeds half its step plus 0.1 mV by 0.046 mV (listed as trim_residual_bound).
+       The controller bench on the model with offsets of (m + 0.4) and (m + 0.6) steps comes with
+       the model (pending).
    * - DR3
      - The top-plate parasitic (switch junctions, comparator input, short switch, about 15 to 35 fF)
        is in no netlist capacitor, so a gain taken from a netlist sum misses the +90% code by 2.5 to
@@ -66,7 +67,8 @@ part that will bring it. Figures quoted here come from the runs named in README.
      - Serious
      - Every trim row shares one ``at``, and each run is one ngspice process that searches once
        and bisects with one strobe a step.
-     - trim bench (runs now). CI's wall time is recorded in the closing note of each landing.
+     - trim bench (runs now). Each run is one ngspice process of 92 cycles, but the 60 runs still
+       cost about 100 CPU-minutes against 30 (listed as trim_bench_cost).
    * - DR7
      - The kickback row had no stimulus, and its peak at 0.6 V fails on a harmless transient.
      - Serious

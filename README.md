@@ -21,11 +21,40 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `.ci/run` on a fresh clone of commit 45ad28d, which ran
+`signoff run signoff/flensar.toml` at the tt, slow_cold and fast_hot corners and ended in SIGNOFF
+OPEN. Every one of them is from the schematic (xschem leaves with estimated wire loads, on the
+kit's transistors), never from an extracted layout or a model, because neither exists yet.
 
-Every figure comes from the schematic (xschem leaves with estimated wire loads, transistors of the
-kit), never from an extracted layout or a model, because neither exists yet. Rows marked pending
-are listed with their reasons in `signoff/pending`.
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| residual_offset (20 samples within 2.5 mV after trim) | at least 0.95 | 1.00 | slow_cold | met |
+| residual_offset_stretch (within 1.5 mV) | at least 0.95 | 1.00 | slow_cold | met, stretch |
+| pretrim_offset, largest of 20 samples | printed | 7.80 mV | slow_cold | record |
+| trim_range, range less pre-trim offset | at least 0 mV | 12.6 mV | slow_cold, worst of 60 samples | met |
+| decision_time at 2.3 mV | at most 3 ns | 0.978 ns | slow_cold, worst corner | met |
+| kickback, 2.3 mV precharge | at most 1.2 mV | 0.061 mV | fast_hot, worst corner | met |
+| comparator_noise (.noise estimate) | at most 1.0 mV rms | 0.315 mV rms | fast_hot, worst corner | met |
+| dc_codes_typical | at most 2 LSB | 0.43 LSB | tt | met |
+| dc_codes | at most 4 LSB | 0.57 LSB | slow_cold, worst corner | met |
+| power | at most 300 uW | 57.6 uW | tt | met |
+| model_agreement | at most 1 LSB | none | | pending, no model yet |
+| sndr, sndr_stretch | at least 54 dB, 57 dB | none | | pending, no model yet |
+| controller_bench, controller_reset | 0 | none | | pending, not built yet |
+| controller setup and hold slack, route | at least 0 ns, 0 | none | | pending, flow not built yet |
+| comparator_area | printed | none | | pending, not drawn yet |
+| wrong_decisions (project row) | 0 | 0 | every corner | met |
+| trim_plate_difference at the first trim strobe (project row) | at most 0.1 LSB | 1.3e-5 LSB | slow_cold, worst corner | met |
+| driver_delay, clock edge to bit-8 bottom plate (project row) | at most 2.3 ns | 1.05 ns | slow_cold, worst corner | met |
+
+The same run found trim code steps of 1.35 to 1.40 mV at slow_cold, 2.05 to 2.11 mV at tt and
+2.57 to 2.63 mV at fast_hot (the trim bench's trim_step_mv), a top-plate gain of 0.976 at tt
+(adc's top_plate_gain) and the eight raw codes 51, 183, 314, 446, 577, 709, 840 and 972 at tt for
+inputs from -90% to +90% of the measured full scale. The whole CI run took 1531 s of wall time on
+this machine, whose signoff used its 8 cores, and 142 CPU-minutes in all.
+
+Rows marked pending are listed with their reasons in `signoff/pending`, with every part of the
+plan that is not built yet.
 
 ## Commands
 

@@ -91,3 +91,12 @@ input bridge had an unknown band between 0.3 vdd and 0.7 vdd. A clock edge passi
 band reaches Icarus as 0 to x to 1, and each step is a rising edge in Verilog, so every register
 moved twice a cycle. Both benches' bridges now switch at vdd/2 with no band, as the whole-circuit
 bench already did.
+
+## Trim residual past half a step at slow and cold (open)
+
+In the CI run of commit 45ad28d one slow_cold sample of 20 kept 0.845 mV after trim, where half its
+average step plus 0.1 mV is 0.799 mV. The weight-1 step at slow_cold is about 1.54 mV against an
+average of 1.40 mV over code 15, so the binary weights are not exact multiples of the unit and a
+rounded code can still leave more than half a step. The residual row itself (2.5 mV) is met in
+every sample. The fix is to trim the unit counts of the larger weights against the measured steps,
+and the case is listed in signoff/pending.
