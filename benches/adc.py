@@ -2,12 +2,11 @@
 
 import numpy as np
 
-from benches.runner import (CLOCK_PERIOD, ROOT, BenchError, header_lines, link_cosim, main_guard,
-                            read_columns, report, run_folder, run_ngspice, setting)
-from measure.adc import plate_difference
-from measure.codes import decode_codes, endpoint_fit
+from benches.runner import ROOT, BenchError, header_lines, link_cosim, run_folder, run_ngspice, setting
+from measure.adc import driver_delay, plate_difference, step_gain
+from measure.codes import decode_codes, endpoint_fit, read_word
 from measure.power import average_power
-from measure.waveform import MeasureError, crossings, sample
+from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
 FIRST_EDGE = 5e-9             # first rising edge of the bench clock, before reset is released
 RESET_RELEASE = 12e-9
@@ -63,41 +62,34 @@ def common_lines(vdd, vcm, vref, title):
     ]
 
 
+def steps(initial, events, ramp=0.1e-9):
+    """PWL text that starts at initial and moves to each (time, value) over ramp."""
+    text, level = [f"0 {initial:.6g}"], initial
+    for time, value in events:
+        text.append(f"{time:.6g} {level:.6g} {time + ramp:.6g} {value:.6g}")
+        level = value
+    return " ".join(text)
+
+
 def gain_deck(vdd, vcm, vref):
     """Comparator in reset, sample then step bit 8 once at each plate level."""
+    inp, inn, sample_en, dac = [], [], [], {"hi": [], "lo": []}
+    for index, (_, difference, side) in enumerate(GAIN_POINTS):
+        start = index * GAIN_WINDOW
+        inp.append((start + 1e-9, vcm + difference / 2))
+        inn.append((start + 1e-9, vcm - difference / 2))
+        sample_en += [(start + 2e-9, vdd), (start + 40e-9, 0)]
+        dac[side] += [(start + 55e-9, vdd), (start + 90e-9, 0)]
+
     lines = common_lines(vdd, vcm, vref, "top-plate gain from bit 8")
-    window = GAIN_WINDOW
-    points = {"sample_en": [], "hi": [], "lo": [], "inp": [], "inn": []}
-    for index, (_, difference, _) in enumerate(GAIN_POINTS):
-        start = index * window
-        points["inp"] += [(start + 1e-9, vcm + difference / 2)]
-        points["inn"] += [(start + 1e-9, vcm - difference / 2)]
-        points["sample_en"] += [(start + 2e-9, 1), (start + 40e-9, 0)]
-    for index, (_, _, side) in enumerate(GAIN_POINTS):
-        start = index * window
-        points[side] += [(start + 55e-9, 1), (start + 90e-9, 0)]
-    points["hi"] += [(0, 0)]
-    points["lo"] += [(0, 0)]
-
-    def pwl(name, events, scale):
-        events = sorted(events)
-        text = ["0 0" if name not in ("inp", "inn") else f"0 {vcm:.6g}"]
-        level = 0 if name not in ("inp", "inn") else vcm
-        for time, value in events:
-            if time == 0:
-                continue
-            text.append(f"{time:.6g} {level:.6g} {time + 0.1e-9:.6g} {value * scale:.6g}")
-            level = value * scale
-        return " ".join(text)
-
     lines += [
         "",
         "* STIMULUS",
-        f"vinp vinp_src 0 pwl({pwl('inp', points['inp'], 1)})",
-        f"vinn vinn_src 0 pwl({pwl('inn', points['inn'], 1)})",
-        f"vsample sample_en 0 pwl({pwl('sample_en', points['sample_en'], vdd)})",
-        f"vhi8 dac_hi8 0 pwl({pwl('hi', points['hi'], vdd)})",
-        f"vlo8 dac_lo8 0 pwl({pwl('lo', points['lo'], vdd)})",
+        f"vinp vinp_src 0 pwl({steps(vcm, inp)})",
+        f"vinn vinn_src 0 pwl({steps(vcm, inn)})",
+        f"vsample sample_en 0 pwl({steps(0, sample_en)})",
+        f"vhi8 dac_hi8 0 pwl({steps(0, dac['hi'])})",
+        f"vlo8 dac_lo8 0 pwl({steps(0, dac['lo'])})",
         "vidle idle 0 0",
     ]
     for name in CORE_INPUTS:
@@ -107,7 +99,7 @@ def gain_deck(vdd, vcm, vref):
         "",
         ".control",
         "save v(xcore.top_p) v(xcore.top_n) v(vref)",
-        f"tran 100p {len(GAIN_POINTS) * window:.6g}",
+        f"tran 100p {len(GAIN_POINTS) * GAIN_WINDOW:.6g}",
         "wrdata gain.dat v(xcore.top_p) v(xcore.top_n) v(vref)",
         ".endc",
         ".end",
@@ -115,17 +107,12 @@ def gain_deck(vdd, vcm, vref):
     return "\n".join(lines) + "\n"
 
 
-def top_plate_gain(columns):
+def top_plate_gain(time, waves):
     """G = Carray / (Carray + Cp) at each plate level, from the bit-8 step."""
-    time = columns["time"]
-    difference = columns["top_p"] - columns["top_n"]
-    gains = {}
-    for index, (name, _, _) in enumerate(GAIN_POINTS):
-        start = index * GAIN_WINDOW
-        before, after = sample(time, difference, [start + 50e-9, start + 85e-9])
-        reference = sample(time, columns["vref"], [start + 85e-9])[0]
-        gains[name] = abs(after - before) / (reference / 2)
-    return gains
+    difference = waves["top_p"] - waves["top_n"]
+    return {name: step_gain(time, difference, waves["vref"], index * GAIN_WINDOW + 50e-9,
+                            index * GAIN_WINDOW + 85e-9)
+            for index, (name, _, _) in enumerate(GAIN_POINTS)}
 
 
 def conversion_deck(vdd, vcm, vref, full_scale, cosim):
@@ -135,13 +122,11 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim):
 
     # Hold +90% through reset and the trim, then one level a conversion. Each
     # level is set three cycles before its sampling phase, with the switches open.
-    events = [(0.0, START_LEVEL * full_scale)]
-    for index, level in enumerate(LEVELS):
-        events.append((edge(TRIM_CYCLES + CONVERSION_CYCLES * index) - 3 * CLOCK_PERIOD, level * full_scale))
-    inp, inn = [f"0 {vcm + events[0][1] / 2:.6g}"], [f"0 {vcm - events[0][1] / 2:.6g}"]
-    for (_, before), (time, after) in zip(events, events[1:]):
-        inp.append(f"{time:.6g} {vcm + before / 2:.6g} {time + 1e-9:.6g} {vcm + after / 2:.6g}")
-        inn.append(f"{time:.6g} {vcm - before / 2:.6g} {time + 1e-9:.6g} {vcm - after / 2:.6g}")
+    held = START_LEVEL * full_scale
+    events = [(edge(TRIM_CYCLES + CONVERSION_CYCLES * index) - 3 * CLOCK_PERIOD, level * full_scale)
+              for index, level in enumerate(LEVELS)]
+    inp = steps(vcm + held / 2, [(time, vcm + level / 2) for time, level in events], 1e-9)
+    inn = steps(vcm - held / 2, [(time, vcm - level / 2) for time, level in events], 1e-9)
 
     stop = edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS) + 1.5 * CLOCK_PERIOD
     saved = ["v(clk)", "v(dvalid)", *[f"v(dout{bit})" for bit in range(9, -1, -1)],
@@ -151,8 +136,8 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim):
     lines += [
         "",
         "* STIMULUS",
-        f"vinp vinp_src 0 pwl({' '.join(inp)})",
-        f"vinn vinn_src 0 pwl({' '.join(inn)})",
+        f"vinp vinp_src 0 pwl({inp})",
+        f"vinn vinn_src 0 pwl({inn})",
         f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 0.1e-9:.6g} {{vdd}})",
         "",
         "* CONTROLLER",
@@ -181,62 +166,38 @@ CONVERSION_NAMES = (["clk", "dvalid"] + [f"dout{bit}" for bit in range(9, -1, -1
                     + DRIVER_NODES + ["ivdd", "ivref", "vref_src"])
 
 
-def driver_delay(columns, vref):
-    """Worst delay from the clock edge that captures D9 to the 50% point of a bit-8 bottom plate."""
-    time, worst = columns["time"], 0.0
-    clock = crossings(time, columns["clk"], setting("vdd") / 2, "rise")
-    for index in range(CONVERSIONS):
-        nominal = edge(TRIM_CYCLES + CONVERSION_CYCLES * index + 3)
-        near = clock[np.abs(clock - nominal) < CLOCK_PERIOD / 4]
-        if near.size != 1:
-            raise BenchError(f"no clock edge near {nominal:.4g} s")
-        start = near[0]
-        moved = []
-        for node in DRIVER_NODES:
-            for direction in ("rise", "fall"):
-                found = crossings(time, columns[node], vref / 2, direction)
-                found = found[(found > start) & (found < start + CLOCK_PERIOD / 2)]
-                moved += list(found)
-        if len(moved) < 2:
-            raise BenchError(f"bit 8 bottom plates did not both move after the edge at {start:.4g} s")
-        worst = max(worst, max(moved) - start)
-    return worst
-
-
 def main():
     vdd, vcm, vref = setting("vdd"), setting("vcm"), setting("vref")
     folder = run_folder()
 
     run_ngspice(folder, gain_deck(vdd, vcm, vref), "gain", minutes=20)
-    gains = top_plate_gain(read_columns(folder / "gain.dat", ["top_p", "top_n", "vref"]))
+    gains = top_plate_gain(*load_wrdata(folder / "gain.dat", ["top_p", "top_n", "vref"]))
     full_scale = gains["vcm"] * vref
 
     cosim = link_cosim(folder, "build/cosim/sar_ctrl_cosim")
     deck, stop = conversion_deck(vdd, vcm, vref, full_scale, cosim)
     run_ngspice(folder, deck, "conversion", minutes=50)
-    columns = read_columns(folder / "conversion.dat", CONVERSION_NAMES)
-    time = columns["time"]
+    time, waves = load_wrdata(folder / "conversion.dat", CONVERSION_NAMES)
 
-    try:
-        codes, _ = decode_codes(time, columns["dvalid"], [columns[f"dout{bit}"] for bit in range(9, -1, -1)], vdd)
-        if len(codes) != CONVERSIONS:
-            raise BenchError(f"{len(codes)} codes came out, expected {CONVERSIONS}")
-        inputs = LEVELS * full_scale
-        error, _, _ = endpoint_fit(inputs, codes)
+    codes, _ = decode_codes(time, waves["dvalid"], [waves[f"dout{bit}"] for bit in range(9, -1, -1)], vdd)
+    if len(codes) != CONVERSIONS:
+        raise BenchError(f"{len(codes)} codes came out, expected {CONVERSIONS}")
+    error, _, _ = endpoint_fit(LEVELS * full_scale, codes)
 
-        strobe = edge(FIRST_TRIM_STROBE) + CLOCK_PERIOD / 2
-        plate = plate_difference(time, columns["top_p"], columns["top_n"], strobe, NOMINAL_LSB)
+    strobe = edge(FIRST_TRIM_STROBE) + CLOCK_PERIOD / 2
+    plate = plate_difference(time, waves["top_p"], waves["top_n"], strobe, NOMINAL_LSB)
 
-        bits = [sample(time, columns[name], [stop])[0] > vdd / 2
-                for name in ("trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0")]
-        trim_code = int("".join(str(int(bit)) for bit in bits), 2)
+    trim_lines = ["trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
+    trim_code = read_word(time, [waves[name] for name in trim_lines], [stop], vdd, trim_lines)[0]
 
-        start, end = edge(TRIM_CYCLES), edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS)
-        power = (average_power(time, columns["ivdd"], np.full_like(time, vdd), start, end)
-                 + average_power(time, columns["ivref"], columns["vref_src"], start, end))
-        delay = driver_delay(columns, vref)
-    except MeasureError as failure:
-        raise BenchError(str(failure)) from failure
+    start, end = edge(TRIM_CYCLES), edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS)
+    power = (average_power(time, waves["ivdd"], vdd, start, end)
+             + average_power(time, waves["ivref"], waves["vref_src"], start, end))
+
+    # D9 is captured at the edge that starts cycle 3 of each conversion.
+    captures = [edge(TRIM_CYCLES + CONVERSION_CYCLES * index + 3) for index in range(CONVERSIONS)]
+    delay = driver_delay(time, waves["clk"], [waves[node] for node in DRIVER_NODES], captures,
+                         vdd, vref, CLOCK_PERIOD)
 
     figures = {
         "dc_error_lsb": error,
@@ -252,8 +213,8 @@ def main():
     for index, (level, code) in enumerate(zip(LEVELS, codes)):
         figures[f"input_mv_{index}"] = level * full_scale * 1e3
         figures[f"code_{index}"] = code
-    report(figures)
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    main_guard(main)
+    guarded("adc", main)

@@ -1,19 +1,17 @@
-"""Shared parts of the command benches: environment, deck, ngspice run and data."""
+"""Shared parts of the command benches: environment, deck and ngspice run."""
 
 import os
 import pathlib
 import re
 import subprocess
-import sys
 
-import numpy as np
+from measure.waveform import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CLOCK_PERIOD = 1 / 60e6
 
 
-class BenchError(RuntimeError):
+class BenchError(MeasureError):
     pass
 
 
@@ -86,46 +84,3 @@ def run_ngspice(folder, deck_text, name="bench", minutes=60):
         line = text[found.start():].split("\n", 1)[0]
         raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")
     return text
-
-
-def read_columns(path, names):
-    """Read ngspice wrdata output (time, value pairs) into a dict of arrays, one time axis."""
-    path = pathlib.Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"no data in {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"garbled data in {path}: {error}") from error
-    if data.shape[1] != 2 * len(names):
-        raise BenchError(f"{path} holds {data.shape[1]} columns, expected {2 * len(names)}")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds non-finite values")
-    columns = {"time": data[:, 0]}
-    for index, name in enumerate(names):
-        columns[name] = data[:, 2 * index + 1]
-    if np.any(np.diff(columns["time"]) < 0):
-        raise BenchError(f"time in {path} is not monotonic")
-    return columns
-
-
-def at(columns, name, times):
-    """Values of one column at the given times (linear interpolation inside the run only)."""
-    time = columns["time"]
-    times = np.atleast_1d(np.asarray(times, dtype=float))
-    if times.min() < time[0] or times.max() > time[-1]:
-        raise BenchError(f"asked for {name} outside the simulated time")
-    return np.interp(times, time, columns[name])
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-def main_guard(main):
-    try:
-        main()
-    except BenchError as error:
-        print(f"bench error: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -1,23 +1,19 @@
 """Start-up trim bench: the controller's search on the comparator, then its offset before and after trim."""
 
-import numpy as np
-
-from benches.runner import (CLOCK_PERIOD, BenchError, header_lines, link_cosim, main_guard,
-                            read_columns, report, run_folder, run_ngspice, setting)
-from measure.threshold import threshold
-from measure.waveform import crossings, sample
+from benches.runner import header_lines, link_cosim, run_folder, run_ngspice, setting
+from measure.trim import NAMES, phase_thresholds
+from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
 INPUT_UNIT = 10e-6          # volts per step of the sequencer's input code
 INPUT_ZERO = 16384
 CYCLES = 92
-PHASES = {1: "pretrim", 2: "full_code", 3: "trimmed"}
 
 
-def deck(vdd, vcm, cosim):
+def deck(vdd, cosim):
     period = CLOCK_PERIOD
     bits = " + ".join(f"{2 ** i}*v(code{i})" for i in range(15))
     code_nodes = " ".join(f"code{i}" for i in range(14, -1, -1))
-    lines = ["* Flensar trim bench", *header_lines(), f".param vdd={vdd} vcm={vcm}", ""]
+    lines = ["* Flensar trim bench", *header_lines(), ""]
     lines += [
         "* supplies; the logic supply feeds only the standard cells",
         "vvdd vdd 0 {vdd}",
@@ -73,48 +69,14 @@ def deck(vdd, vcm, cosim):
     return "\n".join(lines) + "\n"
 
 
-def analyse(columns, vdd):
-    """Threshold of each phase, in volts, and the trim code the controller found."""
-    names = ["clk", "inp", "inn", "cmp", "ph1", "ph0", "sign", "mag3", "mag2", "mag1", "mag0"]
-    time = columns["time"]
-    edges = crossings(time, columns["clk"], vdd / 2, "rise")
-    if edges.size < CYCLES - 2:
-        raise BenchError(f"only {edges.size} clock edges in the run")
-    strobes = edges[:-1] + 0.45 * CLOCK_PERIOD          # input settled, strobe still low
-    captures = edges[1:] - 0.3e-9                        # decision held just before the capture edge
-    difference = sample(time, columns["inp"] - columns["inn"], strobes)
-    decision = sample(time, columns["cmp"], captures)
-    phase = 2 * (sample(time, columns["ph1"], strobes) > vdd / 2) + (sample(time, columns["ph0"], strobes) > vdd / 2)
-    if np.any(np.abs(decision - vdd / 2) < 0.2 * vdd):
-        raise BenchError("the comparator output was undecided at a capture edge")
-    decision = (decision > vdd / 2).astype(int)
-
-    found = {}
-    for number, name in PHASES.items():
-        chosen = np.nonzero(phase == number)[0]
-        if chosen.size < 10:
-            raise BenchError(f"phase {name} has only {chosen.size} cycles")
-        # The first strobe of a phase only flushes the previous trim setting.
-        chosen = chosen[1:]
-        try:
-            found[name], _ = threshold(difference[chosen], decision[chosen])
-        except ValueError as error:
-            raise BenchError(f"phase {name}: {error}") from error
-
-    end = edges[-1]
-    bits = [sample(time, columns[name], [end])[0] > vdd / 2 for name in names[6:]]
-    sign, magnitude = int(bits[0]), int("".join(str(int(bit)) for bit in bits[1:]), 2)
-    return found, sign, magnitude
-
-
 def main():
-    vdd, vcm = setting("vdd"), setting("vcm")
+    vdd = setting("vdd")
     limit, stretch = setting("residual_limit_mv"), setting("stretch_limit_mv")
     folder = run_folder()
     cosim = link_cosim(folder, "build/cosim/trim_sequencer")
-    run_ngspice(folder, deck(vdd, vcm, cosim), "trim", minutes=20)
-    names = ["clk", "inp", "inn", "cmp", "ph1", "ph0", "sign", "mag3", "mag2", "mag1", "mag0"]
-    found, sign, magnitude = analyse(read_columns(folder / "trim.dat", names), vdd)
+    run_ngspice(folder, deck(vdd, cosim), "trim", minutes=20)
+    time, waves = load_wrdata(folder / "trim.dat", NAMES)
+    found, trim_code = phase_thresholds(time, waves, vdd, CYCLES)
 
     pretrim = found["pretrim"] * 1e3
     residual = found["trimmed"] * 1e3
@@ -122,7 +84,7 @@ def main():
     # so its shift counts only in that direction.
     needed = 1 if pretrim < 0 else -1
     shift = (found["full_code"] - found["pretrim"]) * 1e3 * needed
-    report({
+    print_figures({
         "residual_within_limit": float(abs(residual) <= limit),
         "residual_within_stretch_limit": float(abs(residual) <= stretch),
         "residual_offset_mv": residual,
@@ -130,9 +92,9 @@ def main():
         "pretrim_signed_offset_mv": pretrim,
         "range_margin_mv": shift - abs(pretrim),
         "trim_step_mv": shift / 15,
-        "trim_code": 16 * sign + magnitude,
+        "trim_code": trim_code,
     })
 
 
 if __name__ == "__main__":
-    main_guard(main)
+    guarded("trim", main)

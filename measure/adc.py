@@ -1,8 +1,8 @@
-"""Top-plate figures of the whole-circuit bench."""
+"""Top-plate and driver figures of the whole-circuit bench."""
 
 import numpy as np
 
-from measure.waveform import MeasureError, value_at
+from measure.waveform import MeasureError, crossings, sample, value_at
 
 
 def plate_difference(time, top_p, top_n, instant, lsb):
@@ -15,3 +15,39 @@ def plate_difference(time, top_p, top_n, instant, lsb):
         raise MeasureError("top_p and top_n differ in length")
     difference = top_p - top_n
     return abs(value_at(time, difference, instant)) / lsb
+
+
+def step_gain(time, difference, reference, before, after, share=0.5):
+    """Top-plate gain from one DAC step: the change of the plate difference between two
+    instants over the step an ideal array gives, share times the reference at the later one.
+
+    Bit 8 moves 256 of 512 units a side in opposite directions, so its share is one half.
+    """
+    if not after > before:
+        raise MeasureError(f"the step is read at {after:g} s, not after {before:g} s")
+    first, last = sample(time, difference, [before, after])
+    ideal = share * value_at(time, reference, after)
+    if not ideal > 0:
+        raise MeasureError(f"the reference is {ideal / share:g} V at {after:g} s")
+    return abs(last - first) / ideal
+
+
+def driver_delay(time, clock, plates, edges, vdd, vref, period):
+    """Worst delay from each clock edge near the given instants to the last 50% crossing of
+    the bottom plates within half a period after it. At least two plates must move."""
+    rising = crossings(time, clock, vdd / 2, "rise")
+    worst = 0.0
+    for nominal in np.atleast_1d(edges):
+        near = rising[np.abs(rising - nominal) < period / 4]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} clock edges near {nominal:.4g} s, expected one")
+        start = near[0]
+        moved = []
+        for wave in plates:
+            for direction in ("rise", "fall"):
+                found = crossings(time, wave, vref / 2, direction)
+                moved += list(found[(found > start) & (found < start + period / 2)])
+        if len(moved) < 2:
+            raise MeasureError(f"{len(moved)} bottom plates moved after the edge at {start:.4g} s, expected two")
+        worst = max(worst, max(moved) - start)
+    return worst

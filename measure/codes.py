@@ -2,9 +2,8 @@
 
 import numpy as np
 
-from measure.waveform import MeasureError, crossings, sample
+from measure.waveform import CLOCK_PERIOD, MeasureError, crossings, sample
 
-CLOCK_PERIOD = 1 / 60e6
 UNDECIDED = 0.2       # share of vdd either side of vdd/2 in which a bit is not read
 
 
@@ -38,26 +37,35 @@ def dvalid_pulses(time, dvalid, vdd, period=CLOCK_PERIOD):
     return rises, falls
 
 
-def decode_codes(time, dvalid, bits, vdd, period=CLOCK_PERIOD):
-    """Codes read from dout (MSB first) at the middle of every dvalid pulse, and the read times."""
+def read_word(time, bits, instants, vdd, names=None):
+    """Integers read from logic waveforms (MSB first) at the given instants.
+
+    A level within UNDECIDED * vdd of vdd/2 at a read instant raises.
+    """
     vdd = _positive("vdd", vdd)
     bits = list(bits)
     if not bits:
-        raise MeasureError("no dout bits given")
-    rises, falls = dvalid_pulses(time, dvalid, vdd, period)
-    instants = 0.5 * (rises + falls)
-
-    codes = np.zeros(instants.size, dtype=int)
-    for position, wave in enumerate(bits):
-        weight = len(bits) - 1 - position
+        raise MeasureError("no bits given")
+    names = names or [f"bit {len(bits) - 1 - position}" for position in range(len(bits))]
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    words = np.zeros(instants.size, dtype=int)
+    for position, (wave, name) in enumerate(zip(bits, names)):
         levels = sample(time, wave, instants)
         unclear = np.nonzero(np.abs(levels - vdd / 2) < UNDECIDED * vdd)[0]
         if unclear.size:
             index = unclear[0]
-            raise MeasureError(f"dout{weight} is undecided ({levels[index]:.3f} V) "
-                               f"at {instants[index]:.4e} s")
-        codes += (levels > vdd / 2).astype(int) << weight
-    return [int(code) for code in codes], instants
+            raise MeasureError(f"{name} is undecided ({levels[index]:.3f} V) at {instants[index]:.4e} s")
+        words += (levels > vdd / 2).astype(int) << (len(bits) - 1 - position)
+    return [int(word) for word in words]
+
+
+def decode_codes(time, dvalid, bits, vdd, period=CLOCK_PERIOD):
+    """Codes read from dout (MSB first) at the middle of every dvalid pulse, and the read times."""
+    bits = list(bits)
+    rises, falls = dvalid_pulses(time, dvalid, vdd, period)
+    instants = 0.5 * (rises + falls)
+    names = [f"dout{len(bits) - 1 - position}" for position in range(len(bits))]
+    return read_word(time, bits, instants, vdd, names), instants
 
 
 def endpoint_fit(inputs, codes):

@@ -8,7 +8,7 @@ from measure.waveform import (MeasureError, crossings, guarded, load_wrdata,
                               print_figures, run_folder, value_at)
 
 NAMES = ["strobe", "precharge", "top_p", "top_n", "vdd"]
-LEVELS = ["kickback_mv", "kickback_23mv_mv", "kickback_600mv_mv"]
+LEVELS = ["differential_kickback_mv", "kickback_23mv_mv", "kickback_600mv_mv"]
 
 
 def floating_windows(time, waves):
@@ -53,13 +53,7 @@ def analyse(time, waves):
         if index == 0:
             figures["kickback_residual_mv"] = max(result[2] for result in pair) * 1e3
             figures["precharge_difference_mv"] = min(abs(level) for level in levels) * 1e3
-    return {
-        "differential_kickback_mv": figures["kickback_mv"],
-        "kickback_residual_mv": figures["kickback_residual_mv"],
-        "kickback_23mv_mv": figures["kickback_23mv_mv"],
-        "kickback_600mv_mv": figures["kickback_600mv_mv"],
-        "precharge_difference_mv": figures["precharge_difference_mv"],
-    }
+    return figures
 
 
 def main():

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure.waveform import MeasureError
+
 
 def threshold(inputs, decisions):
     """Input at which the decision changes, from (input, decision) pairs.
@@ -13,15 +15,15 @@ def threshold(inputs, decisions):
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions)
     if inputs.ndim != 1 or inputs.shape != decisions.shape:
-        raise ValueError("inputs and decisions must be one-dimensional and of equal length")
+        raise MeasureError("inputs and decisions must be one-dimensional and of equal length")
     if inputs.size == 0 or not np.all(np.isfinite(inputs)):
-        raise ValueError("inputs are empty or non-finite")
+        raise MeasureError("inputs are empty or non-finite")
     if not np.all(np.isin(decisions, (0, 1))):
-        raise ValueError("decisions must be 0 or 1")
+        raise MeasureError("decisions must be 0 or 1")
     ones, zeros = inputs[decisions == 1], inputs[decisions == 0]
     if ones.size == 0 or zeros.size == 0:
-        raise ValueError("the inputs never straddle the threshold")
+        raise MeasureError("the inputs never straddle the threshold")
     lowest_one, highest_zero = ones.min(), zeros.max()
     if highest_zero >= lowest_one:
-        raise ValueError(f"inconsistent decisions: 0 at {highest_zero:g} but 1 at {lowest_one:g}")
+        raise MeasureError(f"inconsistent decisions: 0 at {highest_zero:g} but 1 at {lowest_one:g}")
     return 0.5 * (lowest_one + highest_zero), lowest_one - highest_zero

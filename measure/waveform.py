@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+CLOCK_PERIOD = 1 / 60e6
+
 
 class MeasureError(ValueError):
     pass
@@ -81,7 +83,7 @@ def value_at(time, value, instant):
 
 def print_figures(figures):
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
 
 
 def guarded(bench, action):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.adc import plate_difference
+from measure.adc import driver_delay, plate_difference, step_gain
 from measure.waveform import MeasureError
 
 LSB = 2.4 / 1024
@@ -46,3 +46,82 @@ def test_garbled_plates_raise():
     top_p[1] = np.nan
     with pytest.raises(MeasureError):
         plate_difference(time, top_p, top_n, 20e-9, LSB)
+
+
+# TOP-PLATE GAIN
+
+def stepped(gain, vref=1.2, step_at=55e-9):
+    time = np.array([0.0, 50e-9, step_at, step_at + 1e-9, 85e-9, 100e-9])
+    difference = np.array([0.3, 0.3, 0.3, 0.3 - gain * vref / 2, 0.3 - gain * vref / 2, 0.3 - gain * vref / 2])
+    return time, difference, np.full(time.shape, vref)
+
+
+@pytest.mark.parametrize("gain", [0.976, 0.5])
+def test_step_gain_recovers_the_gain(gain):
+    time, difference, reference = stepped(gain)
+    assert step_gain(time, difference, reference, 50e-9, 85e-9) == pytest.approx(gain, rel=1e-9)
+
+
+def test_step_gain_uses_the_reference_and_share():
+    time, difference, reference = stepped(0.976)
+    assert step_gain(time, difference, reference / 2, 50e-9, 85e-9) == pytest.approx(2 * 0.976)
+    assert step_gain(time, difference, reference, 50e-9, 85e-9, share=0.25) == pytest.approx(2 * 0.976)
+    assert step_gain(time, -difference, reference, 50e-9, 85e-9) == pytest.approx(0.976)
+
+
+@pytest.mark.parametrize("before, after", [(85e-9, 50e-9), (50e-9, 120e-9), (-1e-9, 85e-9)])
+def test_step_gain_bad_instants_raise(before, after):
+    time, difference, reference = stepped(0.976)
+    with pytest.raises(MeasureError):
+        step_gain(time, difference, reference, before, after)
+
+
+def test_step_gain_without_reference_raises():
+    time, difference, reference = stepped(0.976)
+    with pytest.raises(MeasureError):
+        step_gain(time, difference, 0 * reference, 50e-9, 85e-9)
+
+
+# DRIVER DELAY
+
+PERIOD = 16.667e-9
+
+
+def edge_wave(time, at, rising, high):
+    """A 100 ps ramp centred on at."""
+    ramp = np.clip((time - at) / 100e-12 + 0.5, 0, 1)
+    return high * (ramp if rising else 1 - ramp)
+
+
+def driven(delays, vdd=1.8, vref=1.2):
+    time = np.arange(0, 3 * PERIOD, 5e-12)
+    edges = [5e-9, 5e-9 + 2 * PERIOD]
+    clock = sum(edge_wave(time, at, True, vdd) - edge_wave(time, at + PERIOD / 2, True, vdd) for at in edges)
+    first = edge_wave(time, edges[0] + delays[0][0], False, vref) + edge_wave(time, edges[1] + delays[1][0], True, vref)
+    second = edge_wave(time, edges[0] + delays[0][1], True, vref) - edge_wave(time, edges[1] + delays[1][1], True, vref)
+    return time, clock, [first, second], edges
+
+
+def test_driver_delay_is_the_last_plate_of_the_worst_edge():
+    time, clock, plates, edges = driven([(0.8e-9, 1.1e-9), (0.9e-9, 0.7e-9)])
+    delay = driver_delay(time, clock, plates, edges, 1.8, 1.2, PERIOD)
+    assert delay == pytest.approx(1.1e-9, abs=5e-12)
+
+
+def test_driver_delay_worst_in_both_orders():
+    time, clock, plates, edges = driven([(0.7e-9, 0.9e-9), (1.4e-9, 0.6e-9)])
+    assert driver_delay(time, clock, plates, edges, 1.8, 1.2, PERIOD) == pytest.approx(1.4e-9, abs=5e-12)
+    time, clock, plates, edges = driven([(1.4e-9, 0.6e-9), (0.7e-9, 0.9e-9)])
+    assert driver_delay(time, clock, plates, edges, 1.8, 1.2, PERIOD) == pytest.approx(1.4e-9, abs=5e-12)
+
+
+def test_plates_that_do_not_move_raise():
+    time, clock, plates, edges = driven([(0.8e-9, 1.1e-9), (0.9e-9, 0.7e-9)])
+    with pytest.raises(MeasureError):
+        driver_delay(time, clock, [plates[0], np.zeros_like(time)], edges, 1.8, 1.2, PERIOD)
+
+
+def test_missing_clock_edge_raises():
+    time, clock, plates, edges = driven([(0.8e-9, 1.1e-9), (0.9e-9, 0.7e-9)])
+    with pytest.raises(MeasureError):
+        driver_delay(time, clock, plates, [edges[0] + PERIOD], 1.8, 1.2, PERIOD)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.codes import decode_codes, dvalid_pulses, endpoint_fit
+from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
 from measure.waveform import MeasureError
 
 PERIOD = 1 / 60e6
@@ -179,3 +179,33 @@ def test_integer_codes_on_a_scaled_input():
 def test_bad_fits_raise(inputs, codes):
     with pytest.raises(MeasureError):
         endpoint_fit(inputs, codes)
+
+
+# LOGIC WORDS
+
+def test_read_word_is_msb_first_at_each_instant():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    high = np.array([1.8, 1.8, 0.0, 0.0])
+    low = np.array([0.0, 1.8, 1.8, 0.0])
+    assert read_word(time, [high, low], [0.0, 1.0, 2.0, 3.0], 1.8) == [2, 3, 1, 0]
+    assert read_word(time, [low, high], [0.0, 1.0, 2.0, 3.0], 1.8) == [1, 3, 2, 0]
+
+
+def test_read_word_undecided_level_names_the_line():
+    time = np.array([0.0, 1.0])
+    wave = np.array([0.0, 1.8])
+    with pytest.raises(MeasureError, match="trim_sign"):
+        read_word(time, [wave], [0.5], 1.8, ["trim_sign"])
+    assert read_word(time, [wave], [0.25], 1.8) == [0]
+
+
+@pytest.mark.parametrize("instants", [[1.5], [-0.1]])
+def test_read_word_outside_the_waveform_raises(instants):
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasureError):
+        read_word(time, [np.array([0.0, 1.8])], instants, 1.8)
+
+
+def test_read_word_without_bits_raises():
+    with pytest.raises(MeasureError):
+        read_word(np.array([0.0, 1.0]), [], [0.5], 1.8)

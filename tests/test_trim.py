@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from measure.trim import NAMES, phase_thresholds
+from measure.waveform import MeasureError
+
+PERIOD = 16.667e-9
+VDD = 1.8
+STEP = 50e-12
+
+
+def bisection(threshold, steps=12, span=0.08):
+    low, high, inputs = -span, span, []
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        inputs.append(middle)
+        if middle > threshold:
+            high = middle
+        else:
+            low = middle
+    return inputs
+
+
+def trim_run(thresholds, code=0b10011, search=5):
+    """Clock, inputs, held decisions, phase and trim lines of a search then three bisections."""
+    phases, inputs = [0] * search, [0.0] * search
+    for number, threshold in enumerate(thresholds, start=1):
+        phases += [number] * 13
+        inputs += [0.0] + bisection(threshold)    # the first strobe of a phase is not counted
+    cycles = len(phases) + 1
+    time = np.arange(0, 5e-9 + cycles * PERIOD, STEP)
+    cycle = np.floor((time - 5e-9) / PERIOD).astype(int)
+    into = time - 5e-9 - cycle * PERIOD
+    waves = {name: np.zeros_like(time) for name in NAMES}
+    waves["clk"] = VDD * ((cycle >= 0) & (into < PERIOD / 2))
+
+    thresholds = [0.0] + list(thresholds)
+    for index in range(len(phases)):
+        now = cycle == index
+        settled = now & (into >= 1e-9)
+        waves["inp"][settled] = 0.9 + inputs[index] / 2
+        waves["inn"][settled] = 0.9 - inputs[index] / 2
+        decided = (cycle == index) & (into >= PERIOD / 2 + 1e-9) | (cycle == index + 1) & (into < PERIOD / 2 + 1e-9)
+        waves["cmp"][decided] = VDD * (inputs[index] > thresholds[phases[index]])
+        waves["ph1"][now & (into >= 0.5e-9)] = VDD * (phases[index] >> 1)
+        waves["ph0"][now & (into >= 0.5e-9)] = VDD * (phases[index] & 1)
+    for position, name in enumerate(NAMES[6:]):
+        waves[name][:] = VDD * ((code >> (4 - position)) & 1)
+    for name in ("inp", "inn"):
+        waves[name][cycle < 0] = 0.9
+    return time, waves, cycles
+
+
+def test_thresholds_of_each_phase_and_the_code():
+    time, waves, cycles = trim_run([7.3e-3, -22.7e-3, 0.6e-3])
+    found, code = phase_thresholds(time, waves, VDD, cycles)
+    assert found["pretrim"] == pytest.approx(7.3e-3, abs=0.05e-3)
+    assert found["full_code"] == pytest.approx(-22.7e-3, abs=0.05e-3)
+    assert found["trimmed"] == pytest.approx(0.6e-3, abs=0.05e-3)
+    assert code == 0b10011
+
+
+def test_phases_are_not_mixed_up():
+    time, waves, cycles = trim_run([-4.1e-3, 19.9e-3, -1.2e-3], code=0b00101)
+    found, code = phase_thresholds(time, waves, VDD, cycles)
+    assert found["pretrim"] == pytest.approx(-4.1e-3, abs=0.05e-3)
+    assert found["full_code"] == pytest.approx(19.9e-3, abs=0.05e-3)
+    assert found["trimmed"] == pytest.approx(-1.2e-3, abs=0.05e-3)
+    assert code == 0b00101
+
+
+def test_short_run_or_missing_phase_raises():
+    time, waves, cycles = trim_run([7.3e-3, -22.7e-3, 0.6e-3])
+    with pytest.raises(MeasureError):
+        phase_thresholds(time, waves, VDD, cycles + 5)
+    waves["ph1"][:] = 0
+    with pytest.raises(MeasureError):
+        phase_thresholds(time, waves, VDD, cycles)
+
+
+def test_undecided_comparator_raises():
+    time, waves, cycles = trim_run([7.3e-3, -22.7e-3, 0.6e-3])
+    waves["cmp"][time > 0.5e-6] = VDD / 2
+    with pytest.raises(MeasureError):
+        phase_thresholds(time, waves, VDD, cycles)
