@@ -5,7 +5,9 @@ The plan was reviewed before any design work by working concrete cases through i
 operation, limits and mode changes, and the budgets. A second reading of the plan added cases S1 to
 S3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Runs now" means the test is part of ``make test``; otherwise the row names the
-part that will bring it. Figures quoted here come from the runs named in README.md.
+part that will bring it. Figures in the failing cases and fixes are the review's own hand
+calculations, not simulations. Figures under "Covered by" come from the CI run named in README.md's
+results, on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -1,39 +1,45 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from the
-characterisation decks or benches named in the entry.
+Each entry is a failure met while designing, with its cause and the fix. Every figure is from the
+schematics (xschem leaves on the kit's transistors, no layout, no model), and each entry names its
+run: a bench run by `signoff sim` or by CI, or a characterisation deck, which is a plain ngspice
+deck of one block with the kit's models, kept outside the repository.
 
 ## Sampling switch on-resistance over budget at the slow hot corner
 
 At W = 10 um the bootstrapped switch had 167 ohm at ss, 85 C, 1.62 V with vin = 1.5 V, against its
 150 ohm budget. Body effect at high input and less boost at low supply both cut its overdrive.
-The switch was widened to W = 14 um, which gives 121 ohm there (transient deck with 1 mV across the
-switch).
+The switch was widened to W = 14 um, which gives 121 ohm there (characterisation deck of the switch, a
+transient with 1 mV across it).
 
 ## Short switch too weak at slow and cold
 
 Low-threshold transmission gates with NMOS widths of 2 to 6 um and PMOS widths of 4 to 12 um had
 2.0 to 6.4 kOhm at ss, -40 C, 1.62 V with both plates at 0.9 V, against 1.5 kOhm. With its source at
 0.9 V the NMOS is nearly off from body effect, so the PMOS carries the current. The PMOS was made
-20 um wide in two devices of L = 0.35 um, which gives 1.28 kOhm there.
+20 um wide in two devices of L = 0.35 um, which gives 1.28 kOhm there (characterisation deck of
+the switch at ss, -40 C, 1.62 V).
 
 ## Clock generator edges too slow
 
 The first output stages gave 147 ps on the strobe's rising edge and 157 ps on sample's, against
 about 100 ps. The output stage was resized to Wn = 2 um and Wp = 5 um behind a 0.7/1.4 um
-pre-driver, which gives 94 ps and 100 ps into the comparator and the two sampling switches.
+pre-driver, which gives 94 ps and 100 ps into the comparator and the two sampling switches
+(characterisation decks of clock_gen at tt with 30 fF on strobe, and of clock_gen driving two
+sampling switches).
 
 ## Boost capacitor bottom plate dips below ground (open)
 
 At the start of tracking the bottom plate of the boost capacitor dips to about -0.45 V for a few
-tens of picoseconds, so a junction is briefly forward biased. Holding the bottom-plate pull-down on
+tens of picoseconds (characterisation deck of the switch at tt, a 1.2 V step into 2.8 pF), so a junction is briefly forward biased. Holding the bottom-plate pull-down on
 into tracking reduced the dip to -0.25 V but put 2.1 V across its driver's gate oxide, so that
 change was reverted. The dip stays open and is listed in signoff/pending with the sampler's stress
 run.
 
 ## Co-simulated controller hung the simulator
 
-The first controller wrapper had one 39-bit output vector. The smoke deck stopped advancing at
+The first controller wrapper had one 39-bit output vector. The smoke deck
+(tests/cosim/sar_ctrl_smoke.sp, behavioural comparator and DAC, no transistors) stopped advancing at
 217 ns, just after an edge in the trim where several low bits changed, and sample_en, short_en and
 cmp_en never left 0 V. The Icarus shim of ngspice 45's d_cosim holds 32 bits a port, so bits 38 to
 32 never reached the simulator, and its bit loop shifts by the port width, which is undefined past
@@ -43,7 +49,7 @@ in declaration order, so the instance's 39 nodes are unchanged. The smoke deck t
 
 ## Comparator output latch loaded the decision nodes unevenly
 
-The first comparator gave a wrong decision at +2.3 mV at tt. Its NAND output latch hung straight
+The first comparator gave a wrong decision at +2.3 mV at tt (`signoff sim` of the decision bench). Its NAND output latch hung straight
 on the latch nodes, whose gate load then depended on the state being held, and the first stage
 discharged about 20 fF in 0.15 ns, so it integrated too briefly. Inverters now isolate a NOR
 latch, each first-stage node carries a MIM load (about 44 fF in all), and the stage-1 tail was cut
@@ -52,12 +58,13 @@ from 4 to 2 um.
 ## First-stage loads too large
 
 MIM loads of 4 um by 4 um gave 63 fF on each first-stage node, which slows the decision for no
-noise benefit that the limit needs. They are 2.7 um by 2.7 um, for 44 fF at tt.
+noise benefit that the limit needs. They are 2.7 um by 2.7 um, for 44 fF at tt (`signoff sim` of the noise bench, which prints the
+node capacitance).
 
 ## Trim step too small, then an offset that followed trim_sign
 
 Trim units of W 0.42 um and L 0.15 um gave 0.44 mV for weight 1 and about 0.9 mV a step on
-average, under the 1.2 mV floor. The unit length was raised to 0.22 um (2.32 mV for weight 1 at
+average, under the 1.2 mV floor (bisection deck of the comparator alone at tt). The unit length was raised to 0.22 um (2.32 mV for weight 1 at
 tt). The select logic then drove the units from NAND outputs, which held a unit's channel high
 through one or two PMOS devices depending on which input was low, so the two sides differed and
 the comparator showed 0.56 mV at code zero that changed with trim_sign. Each unit group is now
@@ -71,7 +78,8 @@ ngspice (a negative mobility in one bin). The units are repeated single-finger i
 
 ## Kickback bench could not precharge at slow and cold
 
-A standard-threshold precharge gate of W 10 um did not move 2.8 pF from +2.3 mV to -2.3 mV within
+In `signoff sim` of the kickback bench at slow_cold, a standard-threshold precharge gate of W 10 um
+did not move 2.8 pF from +2.3 mV to -2.3 mV within
 13 ns at slow_cold, so both measured windows had the same polarity and the measurement stopped.
 The bench's precharge gate is low-threshold and 40 um wide.
 
@@ -100,3 +108,17 @@ average of 1.40 mV over code 15, so the binary weights are not exact multiples o
 rounded code can still leave more than half a step. The residual row itself (2.5 mV) is met in
 every sample. The fix is to trim the unit counts of the larger weights against the measured steps,
 and the case is listed in signoff/pending.
+
+## Comparator netlist would not build
+
+The first comparator and trim array schematics stopped xschem with exit code 10. The trim array's
+symbol declared the trim inputs as inout while its schematic used input pins, and the schematic
+listed vdd and vss ahead of the trim inputs, against the port order of the core. The symbol now
+gives input directions and the pins follow the fixed order.
+
+## Kickback figure refused at slow and cold
+
+At slow_cold the kickback bench printed 0.0149 mV, and signoff refused it as a figure that seems
+to lack its unit's prefix, because it is 80 times under the 1.2 mV limit. The value is real (signoff
+sim of the same bench gave 0.044 mV at tt and 0.055 mV at fast_hot), so the bench lists the figure
+in `as_printed`.
