@@ -70,7 +70,7 @@ results, on the schematic.
      - Every trim row shares one ``at``, and each run is one ngspice process that searches once
        and bisects with one strobe a step.
      - trim bench (runs now). Each run is one ngspice process of 92 cycles, but the 60 runs still
-       cost about 100 CPU-minutes against 30 (listed as trim_bench_cost).
+       cost 85 CPU-minutes against 30 (listed as trim_bench_cost).
    * - DR7
      - The kickback row had no stimulus, and its peak at 0.6 V fails on a harmless transient.
      - Serious

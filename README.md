@@ -21,7 +21,7 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 45ad28d, which ran
+All figures below come from one run of `.ci/run` on a fresh clone of commit 7b3bd4f, which ran
 `signoff run signoff/flensar.toml` at the tt, slow_cold and fast_hot corners and ended in SIGNOFF
 OPEN. Every one of them is from the schematic (xschem leaves with estimated wire loads, on the
 kit's transistors), never from an extracted layout or a model, because neither exists yet.
@@ -50,8 +50,8 @@ kit's transistors), never from an extracted layout or a model, because neither e
 The same run found trim code steps of 1.35 to 1.40 mV at slow_cold, 2.05 to 2.11 mV at tt and
 2.57 to 2.63 mV at fast_hot (the trim bench's trim_step_mv), a top-plate gain of 0.976 at tt
 (adc's top_plate_gain) and the eight raw codes 51, 183, 314, 446, 577, 709, 840 and 972 at tt for
-inputs from -90% to +90% of the measured full scale. The whole CI run took 1531 s of wall time on
-this machine, whose signoff used its 8 cores, and 142 CPU-minutes in all.
+inputs from -90% to +90% of the measured full scale. The whole CI run took 1473 s of wall time on
+this machine, whose signoff used its 8 cores, and 127 CPU-minutes in all.
 
 Rows marked pending are listed with their reasons in `signoff/pending`, with every part of the
 plan that is not built yet.

@@ -102,7 +102,7 @@ bench already did.
 
 ## Trim residual past half a step at slow and cold (open)
 
-In the CI run of commit 45ad28d one slow_cold sample of 20 kept 0.845 mV after trim, where half its
+In the CI runs of commits 45ad28d and 7b3bd4f one slow_cold sample of 20 kept 0.845 mV after trim, where half its
 average step plus 0.1 mV is 0.799 mV. A bisection deck of the comparator alone at ss, 1.62 V and -40 C gave a weight-1 step of 1.54 mV against an
 average of 1.40 mV over code 15, so the binary weights are not exact multiples of the unit and a
 rounded code can still leave more than half a step. The residual row itself (2.5 mV) is met in
