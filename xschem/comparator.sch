@@ -240,35 +240,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1360 0 0 {name=Cx_n model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1560 1330 0 0 {name=l143 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1560 1390 0 0 {name=l144 sig_type=std_logic lab=vss}
 T {MIM load, brings xn to about 46 fF for the noise budget} 1500 1405 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1900 1360 0 0 {name=Cwire_xp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 1330 0 0 {name=l145 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 1900 1390 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {wire estimate 10f on xp, stage 1 node to stage 2, latch and trim} 1840 1405 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2240 1360 0 0 {name=Cwire_xn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2240 1330 0 0 {name=l147 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 2240 1390 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {wire estimate 10f on xn, stage 1 node to stage 2, latch and trim} 2180 1405 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2580 1360 0 0 {name=Cwire_inp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2580 1330 0 0 {name=l149 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 2580 1390 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {wire estimate 3f on inp, input route from the top plate} 2520 1405 0 0 0.25 0.25 {}
-C {devices/capa.sym} 200 1600 0 0 {name=Cwire_inn m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1570 0 0 {name=l151 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 200 1630 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {wire estimate 3f on inn, input route from the top plate} 140 1645 0 0 0.25 0.25 {}
-C {devices/capa.sym} 540 1600 0 0 {name=Cwire_strobe m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 540 1570 0 0 {name=l153 sig_type=std_logic lab=strobe}
-C {devices/lab_pin.sym} 540 1630 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {wire estimate 10f on strobe, strobe route to seven gates} 480 1645 0 0 0.25 0.25 {}
-C {trim_array.sym} 880 1700 0 0 {name=xtrim}
-C {devices/lab_pin.sym} 760 1600 0 0 {name=l155 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 760 1620 0 0 {name=l156 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 760 1640 0 0 {name=l157 sig_type=std_logic lab=trim_sign}
-C {devices/lab_pin.sym} 760 1660 0 0 {name=l158 sig_type=std_logic lab=trim_mag3}
-C {devices/lab_pin.sym} 760 1680 0 0 {name=l159 sig_type=std_logic lab=trim_mag2}
-C {devices/lab_pin.sym} 760 1700 0 0 {name=l160 sig_type=std_logic lab=trim_mag1}
-C {devices/lab_pin.sym} 760 1720 0 0 {name=l161 sig_type=std_logic lab=trim_mag0}
-C {devices/lab_pin.sym} 760 1740 0 0 {name=l162 sig_type=std_logic lab=trim_half}
-C {devices/lab_pin.sym} 760 1760 0 0 {name=l163 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 760 1780 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {offset trim on the stage 1 nodes} 820 1820 0 0 0.25 0.25 {}
+C {trim_array.sym} 1900 1460 0 0 {name=xtrim}
+C {devices/lab_pin.sym} 1780 1360 0 0 {name=l145 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 1780 1380 0 0 {name=l146 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=l147 sig_type=std_logic lab=trim_sign}
+C {devices/lab_pin.sym} 1780 1420 0 0 {name=l148 sig_type=std_logic lab=trim_mag3}
+C {devices/lab_pin.sym} 1780 1440 0 0 {name=l149 sig_type=std_logic lab=trim_mag2}
+C {devices/lab_pin.sym} 1780 1460 0 0 {name=l150 sig_type=std_logic lab=trim_mag1}
+C {devices/lab_pin.sym} 1780 1480 0 0 {name=l151 sig_type=std_logic lab=trim_mag0}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l152 sig_type=std_logic lab=trim_half}
+C {devices/lab_pin.sym} 1780 1520 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 1540 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {offset trim on the stage 1 nodes} 1840 1580 0 0 0.25 0.25 {}

@@ -220,14 +220,6 @@ def comparator(size, path):
         sheet.mim(f"Cx_{side}", s["load_w"], s["load_l"], node, "vss",
                   f"MIM load, brings {node} to about 46 fF for the noise budget")
 
-    # wire estimates
-    for node, value, why in [("xp", s["wire_x"], "stage 1 node to stage 2, latch and trim"),
-                             ("xn", s["wire_x"], "stage 1 node to stage 2, latch and trim"),
-                             ("inp", "3f", "input route from the top plate"),
-                             ("inn", "3f", "input route from the top plate"),
-                             ("strobe", "10f", "strobe route to seven gates")]:
-        sheet.cap(f"Cwire_{node}", value, node, "vss", f"wire estimate {value} on {node}, {why}")
-
     sheet.block("trim_array.sym", "xtrim",
                 ["xp", "xn", "trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0", "trim_half", "vdd", "vss"],
                 "offset trim on the stage 1 nodes")
@@ -236,7 +228,7 @@ def comparator(size, path):
 
 SIZES = dict(in_w=8, in_l=0.35, in_nf=4, tail1_w=2, tail1_nf=1, pre_w=1, tail2_w=4, tail2_nf=2,
                s2_w=2, s2_nf=1, s2r_w=0.5, lr_w=0.5, ff_w=1, lu_w=1, lx_w=1, li_w=1, tail3_w=2, tail3_nf=1,
-               wire_x="10f", inv_wp=0.84, inv_wn=0.42, nor_wp=1.68, nor_wn=0.84, load_w=2.7, load_l=2.7, trim_w=0.42, trim_l=0.22)
+               inv_wp=0.84, inv_wn=0.42, nor_wp=1.68, nor_wn=0.84, load_w=2.7, load_l=2.7, trim_w=0.42, trim_l=0.22)
 
 if __name__ == "__main__":
     comparator(SIZES, FOLDER / "comparator.sch")
