@@ -63,3 +63,6 @@ signoff: build
 
 clean:
 	rm -rf build spec
+
+# LAYOUT
+-include layout/layout.mk
