@@ -4,8 +4,8 @@ import numpy as np
 
 from benches.runner import ROOT, BenchError, header_lines, link_cosim, run_folder, run_ngspice, setting
 from measure.adc import driver_delay, plate_difference, step_gain
-from measure.codes import decode_codes, endpoint_fit, read_word
-from measure.power import average_power
+from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
+from measure.power import average_power, conversion_window
 from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
 FIRST_EDGE = 5e-9             # first rising edge of the bench clock, before reset is released
@@ -190,7 +190,8 @@ def main():
     trim_lines = ["trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
     trim_code = read_word(time, [waves[name] for name in trim_lines], [stop], vdd, trim_lines)[0]
 
-    start, end = edge(TRIM_CYCLES), edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS)
+    rises, _ = dvalid_pulses(time, waves["dvalid"], vdd)
+    start, end = conversion_window(rises, CLOCK_PERIOD)
     power = (average_power(time, waves["ivdd"], vdd, start, end)
              + average_power(time, waves["ivref"], waves["vref_src"], start, end))
 

@@ -1,7 +1,7 @@
 """Start-up trim bench: the controller's search on the comparator, then its offset before and after trim."""
 
 from benches.runner import header_lines, link_cosim, run_folder, run_ngspice, setting
-from measure.trim import NAMES, phase_thresholds
+from measure.trim import NAMES, phase_thresholds, trim_figures
 from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
 INPUT_UNIT = 10e-6          # volts per step of the sequencer's input code
@@ -78,22 +78,9 @@ def main():
     time, waves = load_wrdata(folder / "trim.dat", NAMES)
     found, trim_code = phase_thresholds(time, waves, vdd, CYCLES)
 
-    pretrim = found["pretrim"] * 1e3
-    residual = found["trimmed"] * 1e3
-    # The full code is applied in the direction that the pre-trim offset needs,
-    # so its shift counts only in that direction.
-    needed = 1 if pretrim < 0 else -1
-    shift = (found["full_code"] - found["pretrim"]) * 1e3 * needed
-    print_figures({
-        "residual_within_limit": float(abs(residual) <= limit),
-        "residual_within_stretch_limit": float(abs(residual) <= stretch),
-        "residual_offset_mv": residual,
-        "pretrim_offset_mv": abs(pretrim),
-        "pretrim_signed_offset_mv": pretrim,
-        "range_margin_mv": shift - abs(pretrim),
-        "trim_step_mv": shift / 15,
-        "trim_code": trim_code,
-    })
+    figures = trim_figures(found, limit, stretch)
+    figures["trim_code"] = trim_code
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -34,3 +34,25 @@ def average_power(time, current, voltage, start, stop):
                             sample(time, delivered, [stop])))
     energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
     return float(energy / (stop - start))
+
+
+def conversion_window(dvalid_rises, period):
+    """Window over whole conversions, each with its own reference recharge.
+
+    The DAC returns to its sampling state on the edge that raises dvalid, so
+    every conversion's recharge follows one dvalid edge. The window runs from
+    half a period after the first edge to half a period after the last, which
+    holds every recharge but the first and exactly as many conversions.
+    """
+    rises = np.sort(np.asarray(dvalid_rises, dtype=float))
+    period = float(period)
+    if not np.isfinite(period) or period <= 0:
+        raise MeasureError(f"period must be positive and finite, not {period!r}")
+    if rises.ndim != 1 or rises.size < 2:
+        raise MeasureError("a conversion window needs at least two dvalid edges")
+    if not np.all(np.isfinite(rises)):
+        raise MeasureError("dvalid edges hold non-finite values")
+    spacing = np.diff(rises)
+    if np.any(np.abs(spacing - spacing[0]) > 0.1 * period) or spacing[0] < period:
+        raise MeasureError("dvalid edges are not evenly spaced by whole conversions")
+    return float(rises[0] + period / 2), float(rises[-1] + period / 2)

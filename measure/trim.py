@@ -40,3 +40,38 @@ def phase_thresholds(time, waves, vdd, cycles, period=CLOCK_PERIOD, least=10):
 
     code = read_word(time, [waves[name] for name in NAMES[6:]], [edges[-1]], vdd, NAMES[6:])[0]
     return found, code
+
+
+def trim_figures(found, limit_mv, stretch_mv, steps=15):
+    """Figures of one trim run from the thresholds of its phases, in volts.
+
+    The full code is applied in the direction that the pre-trim offset needs,
+    so its shift counts only in that direction. The trim step is the shift of
+    the full code over its steps.
+    """
+    missing = [name for name in PHASES.values() if name not in found]
+    if missing:
+        raise MeasureError(f"no threshold for {', '.join(missing)}")
+    try:
+        values = {name: float(found[name]) for name in PHASES.values()}
+        limit_mv, stretch_mv = float(limit_mv), float(stretch_mv)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a threshold or limit is not a number: {error}") from error
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasureError("a phase threshold is not finite")
+    if not (limit_mv > 0 and stretch_mv > 0):
+        raise MeasureError("residual limits must be positive")
+
+    pretrim = values["pretrim"] * 1e3
+    residual = values["trimmed"] * 1e3
+    needed = 1 if pretrim < 0 else -1
+    shift = (values["full_code"] - values["pretrim"]) * 1e3 * needed
+    return {
+        "residual_within_limit": float(abs(residual) <= limit_mv),
+        "residual_within_stretch_limit": float(abs(residual) <= stretch_mv),
+        "residual_offset_mv": residual,
+        "pretrim_offset_mv": abs(pretrim),
+        "pretrim_signed_offset_mv": pretrim,
+        "range_margin_mv": shift - abs(pretrim),
+        "trim_step_mv": shift / steps,
+    }

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.power import average_power
+from measure.power import average_power, conversion_window
 from measure.waveform import MeasureError
 
 PERIOD = 200e-9
@@ -76,3 +76,54 @@ def test_garbled_input_raises():
         average_power(time, broken, 1.8, 0, PERIOD)
     with pytest.raises(MeasureError):
         average_power(time[::-1], current, 1.8, 0, PERIOD)
+
+
+# WINDOW OVER WHOLE CONVERSIONS
+
+CONVERSION = 200e-9
+CLOCK = CONVERSION / 12
+RECHARGE = 40e-12             # charge drawn from the reference after each dvalid edge
+
+
+def recharges(rises, delay=0.5e-9, width=1e-9):
+    """Reference current: one triangular recharge after each dvalid edge, on a fine grid."""
+    end = rises[-1] + 2 * CLOCK
+    time = np.linspace(0.0, end, 200001)
+    current = np.zeros_like(time)
+    for rise in rises:
+        current -= np.interp(time, [rise + delay, rise + delay + width / 2, rise + delay + width],
+                             [0, 2 * RECHARGE / width, 0], left=0, right=0)
+    return time, current
+
+
+def test_conversion_window_holds_one_recharge_a_conversion():
+    rises = 30e-9 + CONVERSION * np.arange(8)
+    time, current = recharges(rises)
+    start, stop = conversion_window(rises, CLOCK)
+    assert stop - start == pytest.approx(7 * CONVERSION)
+    expected = 1.2 * RECHARGE / CONVERSION
+    assert average_power(time, current, 1.2, start, stop) == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_window_one_recharge_short_reads_low():
+    # Ending on the last dvalid edge cuts off the recharge that follows it.
+    rises = 30e-9 + CONVERSION * np.arange(8)
+    time, current = recharges(rises)
+    start, stop = conversion_window(rises, CLOCK)
+    short = average_power(time, current, 1.2, start, rises[-1])
+    assert short == pytest.approx(1.2 * 6 * RECHARGE / (7 * CONVERSION - CLOCK / 2), rel=1e-3)
+    assert average_power(time, current, 1.2, start, stop) > 1.1 * short
+
+
+def test_conversion_window_takes_edges_in_any_order():
+    rises = 30e-9 + CONVERSION * np.arange(4)
+    assert conversion_window(rises[::-1], CLOCK) == conversion_window(rises, CLOCK)
+
+
+@pytest.mark.parametrize("rises, period", [([30e-9], CLOCK), ([], CLOCK),
+                                           ([30e-9, 230e-9, 330e-9], CLOCK),
+                                           ([30e-9, float("nan")], CLOCK),
+                                           ([30e-9, 230e-9], 0.0)])
+def test_bad_conversion_edges_raise(rises, period):
+    with pytest.raises(MeasureError):
+        conversion_window(rises, period)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.trim import NAMES, phase_thresholds
+from measure.trim import NAMES, phase_thresholds, trim_figures
 from measure.waveform import MeasureError
 
 PERIOD = 16.667e-9
@@ -83,3 +83,49 @@ def test_undecided_comparator_raises():
     waves["cmp"][time > 0.5e-6] = VDD / 2
     with pytest.raises(MeasureError):
         phase_thresholds(time, waves, VDD, cycles)
+
+
+# FIGURES OF A RUN
+
+def test_figures_of_a_negative_offset():
+    found = {"pretrim": -6.0e-3, "full_code": 15.0e-3, "trimmed": 0.4e-3}
+    figures = trim_figures(found, 2.5, 1.5)
+    assert figures["pretrim_offset_mv"] == pytest.approx(6.0)
+    assert figures["pretrim_signed_offset_mv"] == pytest.approx(-6.0)
+    assert figures["residual_offset_mv"] == pytest.approx(0.4)
+    assert figures["range_margin_mv"] == pytest.approx(21.0 - 6.0)
+    assert figures["trim_step_mv"] == pytest.approx(21.0 / 15)
+    assert figures["residual_within_limit"] == 1.0
+    assert figures["residual_within_stretch_limit"] == 1.0
+
+
+def test_figures_of_a_positive_offset_count_the_shift_downwards():
+    found = {"pretrim": 6.0e-3, "full_code": -15.0e-3, "trimmed": -0.4e-3}
+    figures = trim_figures(found, 2.5, 1.5)
+    assert figures["range_margin_mv"] == pytest.approx(15.0)
+    assert figures["trim_step_mv"] == pytest.approx(1.4)
+    assert figures["residual_offset_mv"] == pytest.approx(-0.4)
+
+
+def test_full_code_the_wrong_way_gives_a_negative_margin():
+    found = {"pretrim": 6.0e-3, "full_code": 20.0e-3, "trimmed": 1.0e-3}
+    figures = trim_figures(found, 2.5, 1.5)
+    assert figures["range_margin_mv"] == pytest.approx(-14.0 - 6.0)
+    assert figures["trim_step_mv"] < 0
+
+
+@pytest.mark.parametrize("residual, within, stretch", [(2.0e-3, 1.0, 0.0), (-2.0e-3, 1.0, 0.0),
+                                                       (2.6e-3, 0.0, 0.0), (-1.4e-3, 1.0, 1.0)])
+def test_residual_limits_in_both_directions(residual, within, stretch):
+    found = {"pretrim": 6.0e-3, "full_code": -15.0e-3, "trimmed": residual}
+    figures = trim_figures(found, 2.5, 1.5)
+    assert figures["residual_within_limit"] == within
+    assert figures["residual_within_stretch_limit"] == stretch
+
+
+@pytest.mark.parametrize("found", [{"pretrim": 1e-3, "full_code": -1e-3},
+                                   {"pretrim": 1e-3, "full_code": float("nan"), "trimmed": 0.0},
+                                   {"pretrim": "x", "full_code": -1e-3, "trimmed": 0.0}])
+def test_missing_or_garbled_thresholds_raise(found):
+    with pytest.raises(MeasureError):
+        trim_figures(found, 2.5, 1.5)
