@@ -6,6 +6,7 @@ vvss vss 0 0
 vclk clk_src 0 pulse({vdd} 0 8.333n 100p 100p 8.233n 16.667n)
 xclk clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xstrobe clk vss vss vdd vdd strobe sky130_fd_sc_hd__inv_2
+xstrobe_other clk vss vss vdd vdd strobe_other sky130_fd_sc_hd__inv_2
 
 * INPUTS
 * One uncounted strobe at -input_mv sets the output latch, then four strobes
@@ -40,15 +41,21 @@ rinn inn_src inn 50
 * TRIM AT CODE ZERO
 xtrim vss vss vss vdd vdd trim_low sky130_fd_sc_hd__buf_2
 
-* DEVICE UNDER TEST
+* DEVICES UNDER TEST
+* Two copies see the same input with their output latches forced opposite
+* ways at the start. After the uncounted strobe both must time alike.
 xdut inp inn strobe trim_low trim_low trim_low trim_low trim_low trim_low outp outn vdd vss comparator
+xdut_other inp inn strobe_other trim_low trim_low trim_low trim_low trim_low trim_low outp_other outn_other vdd vss comparator
+.ic v(outp)={vdd} v(outn)=0 v(outp_other)=0 v(outn_other)={vdd}
 
 * CONTROLLER INPUT LOAD
 xloadp outp vss vss vdd vdd cmp_p sky130_fd_sc_hd__buf_2
 xloadn outn vss vss vdd vdd cmp_n sky130_fd_sc_hd__buf_2
+xloadp_other outp_other vss vss vdd vdd cmp_p_other sky130_fd_sc_hd__buf_2
+xloadn_other outn_other vss vss vdd vdd cmp_n_other sky130_fd_sc_hd__buf_2
 
 .control
 tran 5p 158n
-wrdata decision.txt v(strobe) v(inp,inn) v(outp) v(outn) v(vdd)
+wrdata decision.txt v(strobe) v(inp,inn) v(outp) v(outn) v(vdd) v(outp_other) v(outn_other)
 .endc
 .end

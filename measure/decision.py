@@ -7,7 +7,7 @@ import numpy as np
 from measure.waveform import (MeasureError, crossings, guarded, load_wrdata,
                               print_figures, run_folder, value_at)
 
-NAMES = ["strobe", "vdiff", "outp", "outn", "vdd"]
+NAMES = ["strobe", "vdiff", "outp", "outn", "vdd", "outp_other", "outn_other"]
 LARGE_INPUT = 0.05  # V, splits the +-input_mv strobes from the +-300 mV ones
 
 
@@ -57,8 +57,18 @@ def analyse(time, waves):
     }
 
 
+def latch_check(time, waves):
+    """Figures of the first copy, and how far the copy whose latch started the
+    other way differs from it in decision time, in ps."""
+    figures = analyse(time, waves)
+    other = analyse(time, dict(waves, outp=waves["outp_other"], outn=waves["outn_other"]))
+    figures["latch_check_difference_ps"] = abs(figures["decision_time_ns"] - other["decision_time_ns"]) * 1e3
+    figures["latch_check_wrong_decisions"] = other["wrong_decisions"]
+    return figures
+
+
 def main():
-    print_figures(analyse(*load_wrdata(os.path.join(run_folder(), "decision.txt"), NAMES)))
+    print_figures(latch_check(*load_wrdata(os.path.join(run_folder(), "decision.txt"), NAMES)))
 
 
 if __name__ == "__main__":

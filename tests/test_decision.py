@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.decision import NAMES, analyse, main
+from measure.decision import NAMES, analyse, latch_check, main
 from measure.waveform import MeasureError
 
 PERIOD = 16.667e-9
@@ -29,7 +29,7 @@ def waveform(strobes, step=2e-12):
             state = decision
     outp = outp * VDD
     return time, {"strobe": strobe * VDD, "vdiff": vdiff, "outp": outp, "outn": VDD - outp,
-                  "vdd": np.full_like(time, VDD)}
+                  "vdd": np.full_like(time, VDD), "outp_other": outp, "outn_other": VDD - outp}
 
 
 def sequence(small_positive=0.8e-9, small_negative=1.1e-9, large=0.5e-9, wrong_at=None):
@@ -102,3 +102,31 @@ def test_file_round_trip(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["decision_time_ns"]) == pytest.approx(1.1, abs=0.01)
     assert float(printed["wrong_decisions"]) == 0
+
+
+# LATCH FORCED EACH WAY
+
+def with_other(first, other):
+    time, waves = waveform(first)
+    _, other_waves = waveform(other)
+    waves["outp_other"], waves["outn_other"] = other_waves["outp"], other_waves["outn"]
+    return time, waves
+
+
+def test_copies_that_agree_give_no_difference():
+    figures = latch_check(*with_other(sequence(0.8e-9, 1.1e-9), sequence(0.8e-9, 1.1e-9)))
+    assert figures["latch_check_difference_ps"] == pytest.approx(0.0, abs=1)
+    assert figures["decision_time_ns"] == pytest.approx(1.1, abs=0.01)
+
+
+@pytest.mark.parametrize("first, other", [(1.1e-9, 1.13e-9), (1.13e-9, 1.1e-9)])
+def test_difference_in_both_orders(first, other):
+    figures = latch_check(*with_other(sequence(0.8e-9, first), sequence(0.8e-9, other)))
+    assert figures["latch_check_difference_ps"] == pytest.approx(30, abs=3)
+    assert figures["decision_time_ns"] == pytest.approx(first * 1e9, abs=0.01)
+
+
+def test_other_copy_deciding_wrong_is_counted():
+    figures = latch_check(*with_other(sequence(), sequence(wrong_at=2)))
+    assert figures["latch_check_wrong_decisions"] >= 1
+    assert figures["wrong_decisions"] == 0
