@@ -1,46 +1,128 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {REFERENCE DECOUPLING} -300 -200 0 0 0.5 0.5 {}
-T {Typed out by xschem/typeout/vref_decap.py; edit the script, not this file} -300 -140 0 0 0.3 0.3 {}
-C {devices/iopin.sym} 40 40 0 0 {name=p1 lab=vref}
-C {devices/iopin.sym} 40 60 0 0 {name=p2 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=Mcap1 L=4 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 200 2 0 {name=l2 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {one sixth of 30 pF, 5 um by 4 um fingers keep the series resistance low} 140 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=Mcap2 L=4 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 200 2 0 {name=l6 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {one sixth of 30 pF, 5 um by 4 um fingers keep the series resistance low} 440 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=Mcap3 L=4 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 200 2 0 {name=l10 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {one sixth of 30 pF, 5 um by 4 um fingers keep the series resistance low} 740 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=Mcap4 L=4 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 390 0 0 {name=l13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 420 2 0 {name=l14 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 420 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {one sixth of 30 pF, 5 um by 4 um fingers keep the series resistance low} 140 465 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 420 0 0 {name=Mcap5 L=4 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 390 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 420 2 0 {name=l18 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 520 450 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 420 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {one sixth of 30 pF, 5 um by 4 um fingers keep the series resistance low} 440 465 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=Mcap6 L=4 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 390 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 420 2 0 {name=l22 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {one sixth of 30 pF, 5 um by 4 um fingers keep the series resistance low} 740 465 0 0 0.25 0.25 {}
+T {REFERENCE DECOUPLING} -20 -330 0 0 0.5 0.5 {}
+T {Six NMOS gate capacitors, 30 pF in all. With vref (1.2 V) on the gates every channel is
+inverted, so each one stays close to its oxide capacitance at every corner.} -20 -270 0 0 0.3 0.3 {}
+T {one sixth of 30 pF} 120 100 0 0 0.2 0.2 {}
+T {one sixth of 30 pF} 340 100 0 0 0.2 0.2 {}
+T {one sixth of 30 pF} 560 100 0 0 0.2 0.2 {}
+T {one sixth of 30 pF} 780 100 0 0 0.2 0.2 {}
+T {one sixth of 30 pF} 1000 100 0 0 0.2 0.2 {}
+T {one sixth of 30 pF} 1220 100 0 0 0.2 0.2 {}
+T {Fingers of 5 um by 4 um keep the series resistance low.} -20 150 0 0 0.25 0.25 {}
+N 0 -120 1280 -120 {lab=vref}
+N 0 80 1310 80 {lab=vss}
+N 180 -120 180 -20 {lab=vref}
+N 150 20 150 80 {lab=vss}
+N 180 20 180 80 {lab=vss}
+N 210 20 210 80 {lab=vss}
+N 400 -120 400 -20 {lab=vref}
+N 370 20 370 80 {lab=vss}
+N 400 20 400 80 {lab=vss}
+N 430 20 430 80 {lab=vss}
+N 620 -120 620 -20 {lab=vref}
+N 590 20 590 80 {lab=vss}
+N 620 20 620 80 {lab=vss}
+N 650 20 650 80 {lab=vss}
+N 840 -120 840 -20 {lab=vref}
+N 810 20 810 80 {lab=vss}
+N 840 20 840 80 {lab=vss}
+N 870 20 870 80 {lab=vss}
+N 1060 -120 1060 -20 {lab=vref}
+N 1030 20 1030 80 {lab=vss}
+N 1060 20 1060 80 {lab=vss}
+N 1090 20 1090 80 {lab=vss}
+N 1280 -120 1280 -20 {lab=vref}
+N 1250 20 1250 80 {lab=vss}
+N 1280 20 1280 80 {lab=vss}
+N 1310 20 1310 80 {lab=vss}
+C {devices/iopin.sym} 0 -120 0 1 {name=p_vref lab=vref}
+C {devices/iopin.sym} 0 80 0 1 {name=p_vss lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 0 1 0 {name=Mcap1
+L=4
+W=160
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 1 0 {name=Mcap2
+L=4
+W=160
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 620 0 1 0 {name=Mcap3
+L=4
+W=160
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 1 0 {name=Mcap4
+L=4
+W=160
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 0 1 0 {name=Mcap5
+L=4
+W=160
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 1 0 {name=Mcap6
+L=4
+W=160
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
