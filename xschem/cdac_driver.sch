@@ -7,8 +7,8 @@ E {}
 T {CDAC BOTTOM-PLATE DRIVER} -40 -400 0 0 0.5 0.5 {}
 T {An inverter supplied from vref, so the bottom plates it drives swing between vss and vref.} -40 -340 0 0 0.3 0.3 {}
 T {4x Mdown, because it pulls up from only 1.2 V.
-The rise settles in about 1 ns.} 430 -110 0 0 0.2 0.2 {}
-T {Settles in 0.5 ns into eight units.} 430 90 0 0 0.2 0.2 {}
+Sized for eight 14 fF units, rise in about 1 ns.} 430 -110 0 0 0.2 0.2 {}
+T {Settles in 0.5 ns into eight 14 fF units.} 430 90 0 0 0.2 0.2 {}
 N 0 -200 360 -200 {lab=vref}
 N 0 200 360 200 {lab=vss}
 N 320 -200 320 -110 {lab=vref}
@@ -31,8 +31,8 @@ C {devices/iopin.sym} 0 -200 0 1 {name=p_vref lab=vref}
 C {devices/iopin.sym} 0 200 0 1 {name=p_vss lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -80 0 0 {name=Mup
 L=0.15
-W=4
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=Mdown
 L=0.15
-W=1
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -7,10 +7,10 @@ E {}
 T {TOP-PLATE SHORT SWITCH} 0 -760 0 0 0.5 0.5 {}
 T {A transmission gate joins the two top plates while short is high. Each device is split in two
 halves with drain and source swapped, so both plates see the same junctions.} 0 -700 0 0 0.3 0.3 {}
-T {Drives 20 um of PMOS gate
+T {Drives 32 um of PMOS gate
 in about 0.3 ns.} 410 630 0 0 0.2 0.2 {}
 T {lvt for 0.72 V of drive at 1.62 V. Both halves
-together are 20 um, for 1.26 kOhm at ss, -40 C.} 1140 -450 0 0 0.2 0.2 {}
+together are 32 um, for 0.80 kOhm at ss, -40 C.} 1140 -450 0 0 0.2 0.2 {}
 T {lvt, helps near the rails. Kept small
 for the plate junctions.} 1140 -150 0 0 0.2 0.2 {}
 T {mirror half of Mn_ab} 1140 110 0 0 0.2 0.2 {}
@@ -67,7 +67,7 @@ C {devices/iopin.sym} 0 600 0 1 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} 0 920 0 1 {name=p_vss lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 1 0 {name=Mp_ab
 L=0.35
-W=10
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,7 +81,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -80 3 0 {name=Mn_ab
 L=0.15
-W=2
+W=3
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -95,7 +95,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 80 1 0 {name=Mn_ba
 L=0.15
-W=2
+W=3
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,7 +109,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 3 0 {name=Mp_ba
 L=0.35
-W=10
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 840 130 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 350 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 680 0 0 {name=Mp_inv
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 840 0 0 {name=Mn_inv
 L=0.15
-W=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
