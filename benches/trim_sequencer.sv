@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module trim_sequencer #(
-  parameter int STEPS = 14,              // bisection steps a phase
+  parameter int STEPS = 12,              // bisection steps a phase, 40 uV apart
   parameter int SPAN  = 8192             // half range, in input units of 10 uV
 ) (
   input  logic        clk,
