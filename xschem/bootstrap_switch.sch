@@ -1,142 +1,491 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {BOOTSTRAPPED SAMPLING SWITCH} -300 -200 0 0 0.5 0.5 {}
-T {Typed out by xschem/typeout/bootstrap_switch.py; edit the script, not this file} -300 -140 0 0 0.3 0.3 {}
-C {devices/iopin.sym} 40 40 0 0 {name=p1 lab=vin}
-C {devices/iopin.sym} 40 60 0 0 {name=p2 lab=vout}
-C {devices/ipin.sym} 40 80 0 0 {name=p3 lab=sample}
-C {devices/iopin.sym} 40 100 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} 40 120 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=Mp_inv L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 200 2 0 {name=l2 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l3 sig_type=std_logic lab=sample_n}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {drives the gate pull-down, fast turn-off} 140 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=Mn_inv L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l5 sig_type=std_logic lab=sample_n}
-C {devices/lab_pin.sym} 480 200 2 0 {name=l6 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 520 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {drives the gate pull-down, fast turn-off} 440 245 0 0 0.25 0.25 {}
-T {Mbot is enabled about 0.3 ns after sample falls, so the switch gate is already low when the bottom plate leaves vin. Note that bb dips to about -0.45 V for a few tens of ps at the start of tracking, while bt shares its charge with g.} -300 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=Mp_dl1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 200 2 0 {name=l10 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l11 sig_type=std_logic lab=sample_d1}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {long L, delay stage for the Mbot enable} 740 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=Mn_dl1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 170 0 0 {name=l13 sig_type=std_logic lab=sample_d1}
-C {devices/lab_pin.sym} 1080 200 2 0 {name=l14 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 1120 230 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {long L, delay stage for the Mbot enable} 1040 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=Mp_dl2 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 170 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 200 2 0 {name=l18 sig_type=std_logic lab=sample_d1}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l19 sig_type=std_logic lab=sample_d}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {long L, delay stage for the Mbot enable} 1340 245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=Mn_dl2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 390 0 0 {name=l21 sig_type=std_logic lab=sample_d}
-C {devices/lab_pin.sym} 180 420 2 0 {name=l22 sig_type=std_logic lab=sample_d1}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 420 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {long L, delay stage for the Mbot enable} 140 465 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=Mpa_bot L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 390 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 420 2 0 {name=l26 sig_type=std_logic lab=sample_d}
-C {devices/lab_pin.sym} 520 450 0 0 {name=l27 sig_type=std_logic lab=bot_mid}
-C {devices/lab_pin.sym} 520 420 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {NOR pull-up, minimum} 440 465 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 420 0 0 {name=Mpb_bot L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 390 0 0 {name=l29 sig_type=std_logic lab=bot_mid}
-C {devices/lab_pin.sym} 780 420 2 0 {name=l30 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l31 sig_type=std_logic lab=bot_en}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {NOR pull-up, minimum} 740 465 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 420 0 0 {name=Mna_bot L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 390 0 0 {name=l33 sig_type=std_logic lab=bot_en}
-C {devices/lab_pin.sym} 1080 420 2 0 {name=l34 sig_type=std_logic lab=sample_d}
-C {devices/lab_pin.sym} 1120 450 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 420 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {NOR pull-down, minimum} 1040 465 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=Mnb_bot L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 390 0 0 {name=l37 sig_type=std_logic lab=bot_en}
-C {devices/lab_pin.sym} 1380 420 2 0 {name=l38 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 1420 450 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 420 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {NOR pull-down, sample turns Mbot off at once} 1340 465 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 640 0 0 {name=Cboost1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 610 0 0 {name=l41 sig_type=std_logic lab=bt}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l42 sig_type=std_logic lab=bb}
-T {1 of 2, 412 fF in all, boosted Vgs about 0.91 vdd} 140 685 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 640 0 0 {name=Cboost2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 610 0 0 {name=l43 sig_type=std_logic lab=bt}
-C {devices/lab_pin.sym} 500 670 0 0 {name=l44 sig_type=std_logic lab=bb}
-T {1 of 2, 412 fF in all, boosted Vgs about 0.91 vdd} 440 685 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 640 0 0 {name=Mbot L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 610 0 0 {name=l45 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 780 640 2 0 {name=l46 sig_type=std_logic lab=bot_en}
-C {devices/lab_pin.sym} 820 670 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 640 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {grounds the bottom plate in hold, has 150 ns} 740 685 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 640 0 0 {name=Mchg L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 610 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1080 640 2 0 {name=l50 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1120 670 0 0 {name=l51 sig_type=std_logic lab=bt}
-C {devices/lab_pin.sym} 1120 640 0 0 {name=l52 sig_type=std_logic lab=bt}
-T {recharges Cboost to vdd in hold, off once g is boosted, nwell on bt} 1040 685 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 640 0 0 {name=Mpass L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 610 0 0 {name=l53 sig_type=std_logic lab=bt}
-C {devices/lab_pin.sym} 1380 640 2 0 {name=l54 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1420 670 0 0 {name=l55 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1420 640 0 0 {name=l56 sig_type=std_logic lab=bt}
-T {joins bt to the switch gate, g rises in about 0.25 ns, nwell on bt} 1340 685 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 860 0 0 {name=Mxu L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 830 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 860 2 0 {name=l58 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 220 890 0 0 {name=l59 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 220 860 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {holds Mpass off in hold} 140 905 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 860 0 0 {name=Mxs L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 830 0 0 {name=l61 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 480 860 2 0 {name=l62 sig_type=std_logic lab=sample}
-C {devices/lab_pin.sym} 520 890 0 0 {name=l63 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 520 860 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {starts Mpass at the start of tracking} 440 905 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 860 0 0 {name=Mxa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l65 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 780 860 2 0 {name=l66 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 820 890 0 0 {name=l67 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 820 860 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {keeps Mpass at vdd gate drive while vin is high} 740 905 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 860 0 0 {name=Min L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 830 0 0 {name=l69 sig_type=std_logic lab=bb}
-C {devices/lab_pin.sym} 1080 860 2 0 {name=l70 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1120 890 0 0 {name=l71 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1120 860 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {lifts the bottom plate to vin, half the switch W is enough} 1040 905 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 860 0 0 {name=Mgp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 830 0 0 {name=l73 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 1380 860 2 0 {name=l74 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 890 0 0 {name=l75 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1420 860 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {gate at vdd keeps Mgd within vdd while g is boosted} 1340 905 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1080 0 0 {name=Mgd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1050 0 0 {name=l77 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 180 1080 2 0 {name=l78 sig_type=std_logic lab=sample_n}
-C {devices/lab_pin.sym} 220 1110 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 1080 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {pulls the switch gate down in about 0.12 ns} 140 1125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1080 0 0 {name=Msw L=0.15 W=14 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1050 0 0 {name=l81 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 480 1080 2 0 {name=l82 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} 520 1110 0 0 {name=l83 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 520 1080 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {W for 121 ohm at vin = 1.5 V, ss 85 C 1.62 V, budget 150 ohm} 440 1125 0 0 0.25 0.25 {}
+T {BOOTSTRAPPED SAMPLING SWITCH} 0 -560 0 0 0.5 0.5 {}
+T {In hold (sample low) Mbot grounds bb and Mchg charges Cboost to vdd, while Mgp and Mgd hold g, the gate of Msw,
+at vss. When sample rises, Mxs pulls x down to bb, Mpass joins bt to g, and Min lifts bb to vin, so g rides about
+0.91 vdd above vin and the on-resistance of Msw hardly depends on the input. Mxa keeps x at bb once g is up.
+Mbot is enabled about 0.3 ns after sample falls, so g is already low when the bottom plate leaves vin.
+Note that bb dips to about -0.45 V for a few tens of ps at the start of tracking, while bt shares its charge with g.} 0 -500 0 0 0.3 0.3 {}
+T {CLOCK PHASES} 0 -120 0 0 0.4 0.4 {}
+T {BOOST CAPACITOR} 1480 -360 0 0 0.4 0.4 {}
+T {GATE DRIVE} 1900 -360 0 0 0.4 0.4 {}
+T {SWITCH} 3080 520 0 0 0.4 0.4 {}
+T {Drives the gate pull-down
+Mgd for a fast turn-off.} 180 -25 0 0 0.2 0.2 {}
+T {Long L, delays the
+Mbot enable.} 420 -25 0 0 0.2 0.2 {}
+T {Long L, delays the
+Mbot enable.} 660 -25 0 0 0.2 0.2 {}
+T {Minimum NOR. sample turns
+Mbot off at once.} 960 -25 0 0 0.2 0.2 {}
+T {Each 10 um by 10 um, 412 fF in all,
+for a boosted Vgs of about 0.91 vdd.} 1300 -30 0 0 0.2 0.2 {}
+T {Recharges Cboost to vdd in hold,
+off once g is boosted. Well on bt.} 1330 -220 0 0 0.2 0.2 {}
+T {Grounds the bottom plate in
+hold, which lasts 150 ns.} 1620 350 0 0 0.2 0.2 {}
+T {Joins bt to g, which rises
+in about 0.25 ns. Well on bt.} 1740 60 0 0 0.2 0.2 {}
+T {Holds Mpass off in hold.} 2360 -200 0 0 0.2 0.2 {}
+T {Starts Mpass at the
+start of tracking.} 2220 100 0 0 0.2 0.2 {}
+T {Keeps the Mpass gate drive
+at vdd while vin is high.} 2500 100 0 0 0.2 0.2 {}
+T {Lifts the bottom plate to vin.
+Half the switch W is enough.} 2620 270 0 0 0.2 0.2 {}
+T {Gate at vdd keeps Mgd within
+vdd while g is boosted.} 2880 380 0 0 0.2 0.2 {}
+T {Pulls g down in
+about 0.12 ns.} 2880 490 0 0 0.2 0.2 {}
+T {W for 121 ohm at vin = 1.5 V,
+ss, 85 C, 1.62 V. Budget 150 ohm.} 3000 650 0 0 0.2 0.2 {}
+N 0 30 1340 30 {lab=vdd}
+N 0 390 1340 390 {lab=vss}
+N 260 30 260 160 {lab=vdd}
+N 260 340 260 390 {lab=vss}
+N 260 190 360 190 {lab=vdd}
+N 360 30 360 190 {lab=vdd}
+N 260 310 360 310 {lab=vss}
+N 360 310 360 390 {lab=vss}
+N 180 190 220 190 {lab=sample}
+N 180 190 180 250 {lab=sample}
+N 180 250 180 310 {lab=sample}
+N 180 310 220 310 {lab=sample}
+N 260 220 260 250 {lab=sample_n}
+N 260 250 260 280 {lab=sample_n}
+N 500 30 500 160 {lab=vdd}
+N 500 340 500 390 {lab=vss}
+N 500 190 600 190 {lab=vdd}
+N 600 30 600 190 {lab=vdd}
+N 500 310 600 310 {lab=vss}
+N 600 310 600 390 {lab=vss}
+N 420 190 460 190 {lab=sample}
+N 420 190 420 250 {lab=sample}
+N 420 250 420 310 {lab=sample}
+N 420 310 460 310 {lab=sample}
+N 500 220 500 250 {lab=sample_d1}
+N 500 250 500 280 {lab=sample_d1}
+N 740 30 740 160 {lab=vdd}
+N 740 340 740 390 {lab=vss}
+N 740 190 840 190 {lab=vdd}
+N 840 30 840 190 {lab=vdd}
+N 740 310 840 310 {lab=vss}
+N 840 310 840 390 {lab=vss}
+N 660 190 700 190 {lab=sample_d1}
+N 660 190 660 250 {lab=sample_d1}
+N 660 250 660 310 {lab=sample_d1}
+N 660 310 700 310 {lab=sample_d1}
+N 740 220 740 250 {lab=sample_d}
+N 740 250 740 280 {lab=sample_d}
+N 500 250 660 250 {lab=sample_d1}
+N 1240 30 1240 70 {lab=vdd}
+N 1240 130 1240 145 {lab=bot_mid}
+N 1240 145 1240 160 {lab=bot_mid}
+N 1240 220 1240 280 {lab=bot_en}
+N 1000 280 1240 280 {lab=bot_en}
+N 1000 340 1000 390 {lab=vss}
+N 1240 340 1240 390 {lab=vss}
+N 1240 190 1340 190 {lab=vdd}
+N 1340 100 1340 190 {lab=vdd}
+N 1240 100 1340 100 {lab=vdd}
+N 1340 30 1340 100 {lab=vdd}
+N 1000 310 1100 310 {lab=vss}
+N 1100 310 1100 390 {lab=vss}
+N 1240 310 1340 310 {lab=vss}
+N 1340 310 1340 390 {lab=vss}
+N 920 100 1200 100 {lab=sample_d}
+N 920 100 920 250 {lab=sample_d}
+N 920 250 920 310 {lab=sample_d}
+N 920 310 960 310 {lab=sample_d}
+N 740 250 920 250 {lab=sample_d}
+N 1160 190 1200 190 {lab=sample}
+N 1160 190 1160 310 {lab=sample}
+N 1160 310 1200 310 {lab=sample}
+N 1160 310 1160 470 {lab=sample}
+N 0 470 180 470 {lab=sample}
+N 180 470 420 470 {lab=sample}
+N 420 470 1160 470 {lab=sample}
+N 180 310 180 470 {lab=sample}
+N 420 310 420 470 {lab=sample}
+N 1560 -240 2320 -240 {lab=vdd}
+N 1600 -240 1600 -180 {lab=vdd}
+N 1600 -120 1600 -60 {lab=bt}
+N 1640 -150 1680 -150 {lab=g}
+N 1480 -150 1600 -150 {lab=bt}
+N 1480 -150 1480 -60 {lab=bt}
+N 1480 -60 1520 -60 {lab=bt}
+N 1520 -60 1600 -60 {lab=bt}
+N 1600 -60 1680 -60 {lab=bt}
+N 1680 -60 1780 -60 {lab=bt}
+N 1780 -60 1900 -60 {lab=bt}
+N 1520 -60 1520 0 {lab=bt}
+N 1520 60 1520 150 {lab=bb}
+N 1680 -60 1680 0 {lab=bt}
+N 1680 60 1680 150 {lab=bb}
+N 1520 150 1600 150 {lab=bb}
+N 1600 150 1680 150 {lab=bb}
+N 1680 150 2200 150 {lab=bb}
+N 2200 150 2480 150 {lab=bb}
+N 2480 150 2600 150 {lab=bb}
+N 1600 150 1600 220 {lab=bb}
+N 1600 280 1600 320 {lab=vss}
+N 1600 250 1720 250 {lab=vss}
+N 1240 250 1560 250 {lab=bot_en}
+N 1900 -60 1900 -40 {lab=bt}
+N 1780 -10 1900 -10 {lab=bt}
+N 1780 -60 1780 -10 {lab=bt}
+N 1900 20 1900 330 {lab=g}
+N 2200 -240 2200 -180 {lab=vdd}
+N 2200 -150 2320 -150 {lab=vdd}
+N 2320 -240 2320 -150 {lab=vdd}
+N 2200 -120 2200 -10 {lab=x}
+N 2200 -10 2200 30 {lab=x}
+N 1940 -10 2200 -10 {lab=x}
+N 2200 -10 2480 -10 {lab=x}
+N 2480 -10 2480 30 {lab=x}
+N 2200 90 2200 150 {lab=bb}
+N 2480 90 2480 150 {lab=bb}
+N 2120 -150 2160 -150 {lab=sample}
+N 2120 60 2160 60 {lab=sample}
+N 2200 60 2300 60 {lab=vss}
+N 2400 60 2440 60 {lab=g}
+N 2480 60 2600 60 {lab=vss}
+N 2600 150 2600 210 {lab=bb}
+N 2600 270 2600 600 {lab=vin}
+N 1900 330 2540 330 {lab=g}
+N 2540 330 2700 330 {lab=g}
+N 2700 330 2900 330 {lab=g}
+N 2540 240 2560 240 {lab=g}
+N 2540 240 2540 330 {lab=g}
+N 2600 240 2720 240 {lab=vss}
+N 2700 330 2700 390 {lab=g}
+N 2700 450 2700 470 {lab=gp}
+N 2700 470 2700 490 {lab=gp}
+N 2700 550 2700 570 {lab=vss}
+N 2620 420 2660 420 {lab=vdd}
+N 2620 520 2660 520 {lab=sample_n}
+N 2700 420 2820 420 {lab=vss}
+N 2700 520 2820 520 {lab=vss}
+N 2960 330 2960 560 {lab=g}
+N 2900 330 2960 330 {lab=g}
+N 0 600 2600 600 {lab=vin}
+N 2600 600 2930 600 {lab=vin}
+N 2960 600 2960 660 {lab=vss}
+N 2990 600 3200 600 {lab=vout}
+C {devices/iopin.sym} 0 600 0 1 {name=p_vin lab=vin}
+C {devices/iopin.sym} 3200 600 0 0 {name=p_vout lab=vout}
+C {devices/ipin.sym} 0 470 0 0 {name=p_sample lab=sample}
+C {devices/iopin.sym} 0 30 0 1 {name=p_vdd lab=vdd}
+C {devices/iopin.sym} 0 390 0 1 {name=p_vss lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 240 190 0 0 {name=Mp_inv
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 240 310 0 0 {name=Mn_inv
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 260 250 0 1 {name=l1 sig_type=std_logic lab=sample_n}
+C {sky130_fd_pr/pfet_01v8.sym} 480 190 0 0 {name=Mp_dl1
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 480 310 0 0 {name=Mn_dl1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 500 250 0 1 {name=l2 sig_type=std_logic lab=sample_d1}
+C {sky130_fd_pr/pfet_01v8.sym} 720 190 0 0 {name=Mp_dl2
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 720 310 0 0 {name=Mn_dl2
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 740 250 0 1 {name=l3 sig_type=std_logic lab=sample_d}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 100 0 0 {name=Mpa_bot
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 190 0 0 {name=Mpb_bot
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 980 310 0 0 {name=Mna_bot
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 310 0 0 {name=Mnb_bot
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 1240 145 0 0 {name=l4 sig_type=std_logic lab=bot_mid}
+C {devices/lab_pin.sym} 1560 -240 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -150 0 1 {name=Mchg
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 -150 2 0 {name=l6 sig_type=std_logic lab=g}
+C {devices/lab_wire.sym} 1600 -60 0 1 {name=l7 sig_type=std_logic lab=bt}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 30 0 0 {name=Cboost1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 30 0 0 {name=Cboost2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 1600 150 0 1 {name=l8 sig_type=std_logic lab=bb}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 250 0 0 {name=Mbot
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1600 320 3 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 250 2 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 1240 250 0 1 {name=l11 sig_type=std_logic lab=bot_en}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -10 0 1 {name=Mpass
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 1900 330 0 1 {name=l12 sig_type=std_logic lab=g}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -150 0 0 {name=Mxu
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 60 0 0 {name=Mxs
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 60 0 0 {name=Mxa
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 2200 -10 0 1 {name=l13 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2120 -150 0 0 {name=l14 sig_type=std_logic lab=sample}
+C {devices/lab_pin.sym} 2120 60 0 0 {name=l15 sig_type=std_logic lab=sample}
+C {devices/lab_pin.sym} 2300 60 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2400 60 0 0 {name=l17 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 2600 60 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 240 0 0 {name=Min
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 240 2 0 {name=l19 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 420 0 0 {name=Mgp
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 520 0 0 {name=Mgd
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 2700 470 0 1 {name=l20 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 2700 570 3 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 420 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 520 0 0 {name=l23 sig_type=std_logic lab=sample_n}
+C {devices/lab_pin.sym} 2820 420 2 0 {name=l24 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2820 520 2 0 {name=l25 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 580 1 0 {name=Msw
+L=0.15
+W=14
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 660 3 0 {name=l26 sig_type=std_logic lab=vss}

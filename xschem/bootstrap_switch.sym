@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -50 -30 50 -30 {}
+L 4 50 -30 50 30 {}
+L 4 50 30 -50 30 {}
+L 4 -50 30 -50 -30 {}
+L 4 -70 -10 -50 -10 {}
+B 5 -72.5 -12.5 -67.5 -7.5 {name=vin dir=inout}
+T {vin} -45 -16 0 0 0.2 0.2 {}
+L 4 50 -10 70 -10 {}
+B 5 67.5 -12.5 72.5 -7.5 {name=vout dir=inout}
+T {vout} 45 -16 0 1 0.2 0.2 {}
+L 4 -70 10 -50 10 {}
+B 5 -72.5 7.5 -67.5 12.5 {name=sample dir=in}
+T {sample} -45 4 0 0 0.2 0.2 {}
+L 4 0 -50 0 -30 {}
+B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
+T {vdd} 0 -26 0 0 0.2 0.2 {hcenter=true}
+L 4 0 50 0 30 {}
+B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
+T {vss} 0 14 0 0 0.2 0.2 {hcenter=true}
+T {@symname} -50 55 0 0 0.3 0.3 {}
+T {@name} -50 -75 0 0 0.3 0.3 {}
