@@ -22,8 +22,8 @@ T {Long L, delays the
 Mbot enable.} 660 -25 0 0 0.2 0.2 {}
 T {Minimum NOR. sample turns
 Mbot off at once.} 960 -25 0 0 0.2 0.2 {}
-T {Each 10 um by 10 um, 412 fF in all,
-for a boosted Vgs of about 0.91 vdd.} 1300 -30 0 0 0.2 0.2 {}
+T {Each 16 um by 16 um, about 1.05 pF in all,
+for a boosted Vgs of about 0.9 vdd.} 1300 -30 0 0 0.2 0.2 {}
 T {Recharges Cboost to vdd in hold,
 off once g is boosted. Well on bt.} 1330 -220 0 0 0.2 0.2 {}
 T {Grounds the bottom plate in
@@ -35,14 +35,14 @@ T {Starts Mpass at the
 start of tracking.} 2220 100 0 0 0.2 0.2 {}
 T {Keeps the Mpass gate drive
 at vdd while vin is high.} 2500 100 0 0 0.2 0.2 {}
-T {Lifts the bottom plate to vin.
-Half the switch W is enough.} 2620 270 0 0 0.2 0.2 {}
+T {Lifts the bottom plate to vin,
+scaled with Msw.} 2620 270 0 0 0.2 0.2 {}
 T {Gate at vdd keeps Mgd within
 vdd while g is boosted.} 2880 380 0 0 0.2 0.2 {}
-T {Pulls g down in
-about 0.12 ns.} 2880 490 0 0 0.2 0.2 {}
-T {W for 121 ohm at vin = 1.5 V,
-ss, 85 C, 1.62 V. Budget 150 ohm.} 3000 650 0 0 0.2 0.2 {}
+T {Pulls g down in about
+0.12 ns, scaled with Msw.} 2880 490 0 0 0.2 0.2 {}
+T {W for 42 ohm at vin = 1.5 V, ss, -40 C,
+1.62 V, so 0.36 ns into the array.} 3000 650 0 0 0.2 0.2 {}
 N 0 30 1340 30 {lab=vdd}
 N 0 390 1340 390 {lab=vss}
 N 260 30 260 160 {lab=vdd}
@@ -328,7 +328,7 @@ C {devices/lab_wire.sym} 1240 145 0 0 {name=l4 sig_type=std_logic lab=bot_mid}
 C {devices/lab_pin.sym} 1560 -240 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 -150 0 1 {name=Mchg
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -342,12 +342,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 -150 2 0 {name=l6 sig_type=std_logic lab=g}
 C {devices/lab_wire.sym} 1600 -60 0 1 {name=l7 sig_type=std_logic lab=bt}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 30 0 0 {name=Cboost1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 30 0 0 {name=Cboost2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 30 0 0 {name=Cboost1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 30 0 0 {name=Cboost2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1600 150 0 1 {name=l8 sig_type=std_logic lab=bb}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 250 0 0 {name=Mbot
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,8 +364,8 @@ C {devices/lab_pin.sym} 1720 250 2 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1240 250 0 1 {name=l11 sig_type=std_logic lab=bot_en}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -10 0 1 {name=Mpass
 L=0.15
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -427,8 +427,8 @@ C {devices/lab_pin.sym} 2400 60 0 0 {name=l17 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2600 60 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 240 0 0 {name=Min
 L=0.15
-W=4
-nf=2
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -442,7 +442,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2720 240 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 420 0 0 {name=Mgp
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -456,7 +456,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2680 520 0 0 {name=Mgd
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -476,8 +476,8 @@ C {devices/lab_pin.sym} 2820 420 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 520 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 580 1 0 {name=Msw
 L=0.15
-W=14
-nf=4
+W=28
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
