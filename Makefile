@@ -66,3 +66,4 @@ clean:
 
 # LAYOUT
 -include layout/layout.mk
+-include startup.mk
