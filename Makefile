@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONTROL  := rtl/sar_ctrl.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlist cdac cosim run test pytest signoff clean
+.PHONY: all build netlist cdac cosim run test pytest signoff crossings clean
 
 all: run
 
@@ -60,6 +60,20 @@ signoff: build
 	    case $$config in *.limits.toml) continue;; esac; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# CROSSINGS
+# The shortest bench of each block at the crossings of the specification's
+# ranges, once outside CI; doc/crossings.md records every figure.
+CROSSINGS := slow_hot fast_low_hot fast_high_cold slow_cold_fast_passives fast_hot_slow_passives
+CROSSING_BENCHES := decision kickback noise switches vref trim
+
+crossings: build layout
+	@rm -rf build/crossings
+	@for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 2 -j 1 \
+	        --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) crossings/crossings_table.py build/crossings > doc/crossings.md
 
 clean:
 	rm -rf build spec
