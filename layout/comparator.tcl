@@ -39,6 +39,7 @@ set finger_max 1.68         ;# wider devices are drawn as equal parallel fingers
 # DRAWING RULES (um)
 set grid 0.005
 set diff_gap 0.42           ;# between neighbouring devices of a row
+set axis_gap 0.6            ;# added on the axis, so that mirrored tracks keep apart
 set ring_gap 0.5            ;# device edge to guard-ring centre line
 set track_pitch 0.48
 set track_w 0.30
@@ -85,11 +86,7 @@ proc mirror_net {net} {
 }
 
 proc mirror_name {name} {
-    if {[regsub {_p$} $name {_n} out]} {return $out}
-    if {[regsub {_p([a-z0-9]*)$} $name {_n\1} out]} {return $out}
-    if {[regsub {selp} $name {seln} out]} {return $out}
-    if {[regsub {^Mcp} $name {Mcn} out]} {return $out}
-    return ${name}_r
+    return ${name}_mirror
 }
 
 # Gate contact centre beyond the diffusion edge, as the kit's generators place it.
@@ -140,7 +137,7 @@ proc row_add {row name model w l gate left right x} {
 # left slots are listed from the axis outward and copied to the right with
 # p and n swapped. A {} slot is left empty. Dummies close both ends.
 proc row_mirrored {row pitch centre left dummy} {
-    global rows
+    global rows axis_gap
     set rail [dict get $rows $row rail]
     if {[llength $centre]} {
         lassign $centre name model w l gate inner outer
@@ -152,7 +149,7 @@ proc row_mirrored {row pitch centre left dummy} {
     lappend left $dummy
     set index 0
     foreach item $left {
-        set x [expr {($start + $index) * $pitch}]
+        set x [expr {($start + $index) * $pitch + $axis_gap / 2.0}]
         incr index
         if {![llength $item]} continue
         lassign $item name model w l gate inner outer
@@ -242,30 +239,22 @@ row_new units_b n down
 row_mirrored units_b $unit_pitch {} [unit_slots {3}] \
     [slot dummy nfet $unit_w $unit_l vss vss vss]
 
-# input pair, common centroid A B B A A B B A
+# input pair, cross-coupled quad: Min_p left in the lower row and right in
+# the upper one, Min_n the other way round, every part sharing tail1
 set pair_pitch [expr {$input_l + 0.58 + $diff_gap}]
 set pair_w [on_grid [expr {$input_w / $input_parts}]]
-set pair_order {}
-for {set k 0} {$k < $input_parts / 2} {incr k} {
-    lappend pair_order p n n p
-}
-set pair_order [concat dummy $pair_order dummy]
-row_new pair n down
-set count [llength $pair_order]
-set index 0
-foreach side $pair_order {
-    set x [expr {($index - ($count - 1) / 2.0) * $pair_pitch}]
-    set left_half [expr {$x < 0}]
-    if {$side eq "dummy"} {
-        row_add pair pair_dummy_$index nlvt $pair_w $input_l vss vss vss $x
-    } else {
-        set drain x$side
-        set left [expr {$left_half ? $drain : "tail1"}]
-        set right [expr {$left_half ? "tail1" : $drain}]
-        row_add pair Min_${side}_$index nlvt $pair_w $input_l in$side $left $right $x
+proc pair_slots {side} {
+    global input_parts pair_w input_l
+    set slots {}
+    for {set k 0} {$k < $input_parts / 2} {incr k} {
+        lappend slots [slot Min_${side}_$k nlvt $pair_w $input_l in$side tail1 x$side]
     }
-    incr index
+    return $slots
 }
+row_new pair_a n down
+row_mirrored pair_a $pair_pitch {} [pair_slots p] [slot dummy nlvt $pair_w $input_l vss vss vss]
+row_new pair_b n up
+row_mirrored pair_b $pair_pitch {} [pair_slots n] [slot dummy nlvt $pair_w $input_l vss vss vss]
 
 # second stage, latch and output stage, mirrored
 set core_pitch [expr {$core_l + 0.58 + $diff_gap}]
@@ -300,9 +289,9 @@ row_mirrored core_p $core_pitch {} [list \
 set stack {
     {channel c0} {row logic_n} {channel c1} {row logic_p} {channel c2}
     {channel c3} {row units_a} {channel c4} {row units_b} {channel c5}
-    {channel c6} {row pair} {channel c7}
-    {channel c8} {row core_n} {channel c9}
-    {channel c10} {row core_p} {channel c11}
+    {channel c6} {row pair_a} {channel c7} {channel c8} {row pair_b} {channel c9}
+    {channel c10} {row core_n} {channel c11}
+    {channel c12} {row core_p} {channel c13}
 }
 
 # ROW GEOMETRY
@@ -396,20 +385,23 @@ proc column_take {net column low high} {
     lappend trunks [list $net $column $low $high]
 }
 
+# With a partner, the net takes a column left of the axis and its partner
+# the mirrored one. A net that is its own mirror takes the axis, or a
+# mirrored pair of columns for itself.
 proc trunk_place {net desired low high {partner ""}} {
     global column_pitch
     set start [expr {int(round($desired / $column_pitch))}]
+    if {$partner ne "" && $start >= 0} {set start -1}
     for {set step 0} {$step < 400} {incr step} {
         foreach column [list [expr {$start - $step}] [expr {$start + $step}]] {
-            if {$partner ne ""} {
-                if {$column == 0} continue
-                if {[column_free $column $low $high] && [column_free [expr {-$column}] $low $high]} {
-                    column_take $net $column $low $high
-                    column_take $partner [expr {-$column}] $low $high
-                    return $column
-                }
-            } elseif {[column_free $column $low $high]} {
+            if {$partner eq $net && $column == 0 && [column_free 0 $low $high]} {
+                column_take $net 0 $low $high
+                return 0
+            }
+            if {$column >= 0} continue
+            if {[column_free $column $low $high] && [column_free [expr {-$column}] $low $high]} {
                 column_take $net $column $low $high
+                column_take $partner [expr {-$column}] $low $high
                 return $column
             }
         }
@@ -450,7 +442,7 @@ foreach item $spanning {
         trunk_place $net $desired $low $high $partner
         lappend placed $net $partner
     } else {
-        trunk_place $net $desired $low $high
+        trunk_place $net [expr {-abs($desired)}] $low $high $net
         lappend placed $net
     }
 }
@@ -488,9 +480,10 @@ proc trunk_x {column} {
 }
 
 # TRACKS
-# Nets of a channel are packed onto tracks by interval. In a channel with
-# stubs from both sides, nets reached only from below sit lowest, nets
-# reached from both sides in the middle, nets reached only from above on top.
+# Nets of a channel are packed onto tracks by interval, a net and its mirror
+# on one track. In a channel with stubs from both sides, nets reached only
+# from below sit lowest, nets reached from both sides in the middle, nets
+# reached only from above on top.
 set tracks [dict create]     ;# channel -> list of {net x1 x2 line}
 set track_lines [dict create] ;# channel -> number of lines
 
@@ -514,19 +507,58 @@ foreach channel [lrange $channel_order 0 end-1] {
         }
     }
     set groups {b {} ab {} a {}}
+    set done {}
     dict for {net xs} $spans {
+        if {[lsearch $done $net] >= 0} continue
+        set partner [mirror_net $net]
         set side [dict get $sides $net]
+        set both [expr {$partner ne $net && [dict exists $spans $partner]}]
+        if {$both} {append side [dict get $sides $partner]}
         set group [expr {[string match *a* $side] ? ([string match *b* $side] ? "ab" : "a") : "b"}]
-        dict lappend groups $group [list $net [expr {[tcl::mathfunc::min {*}$xs] - $track_margin}] \
-                                            [expr {[tcl::mathfunc::max {*}$xs] + $track_margin}]]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $track_margin}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $track_margin}]
+        lappend done $net
+        if {$partner eq $net} {
+            set reach [expr {max(abs($x1), abs($x2))}]
+            dict lappend groups $group [list [list $net] [expr {-$reach}] 0.0 self]
+        } elseif {$both} {
+            lappend done $partner
+            set pxs [dict get $spans $partner]
+            set mirrored {}
+            foreach x $pxs {lappend mirrored [expr {-$x}]}
+            set same [expr {[llength $xs] == [llength $pxs]}]
+            foreach u [lsort -real $xs] v [lsort -real $mirrored] {
+                if {$same && abs($u - $v) > 0.01} {set same 0}
+            }
+            if {$same && $x2 < -$track_space / 2.0} {
+                dict lappend groups $group [list [list $net $partner] $x1 $x2 pair]
+            } elseif {$same && $x1 > $track_space / 2.0} {
+                dict lappend groups $group [list [list $partner $net] [expr {-$x2}] [expr {-$x1}] pair]
+            } else {
+                puts "note: $net and $partner have tracks of their own in $channel"
+                dict lappend groups $group [list [list $net] $x1 $x2 own]
+                set px1 [expr {[tcl::mathfunc::min {*}$pxs] - $track_margin}]
+                set px2 [expr {[tcl::mathfunc::max {*}$pxs] + $track_margin}]
+                dict lappend groups $group [list [list $partner] $px1 $px2 own]
+            }
+        } else {
+            dict lappend groups $group [list [list $net] $x1 $x2 own]
+        }
     }
+
+    # Packing runs on the left half only, and the right half is its mirror.
     set line 0
     set placed_tracks {}
     foreach group {b ab a} {
         set items [lsort -real -index 1 [dict get $groups $group]]
         set ends {}
+        set own {}
         foreach item $items {
-            lassign $item net x1 x2
+            lassign $item nets x1 x2 kind
+            if {$kind eq "own"} {
+                lappend own $item
+                continue
+            }
             set chosen -1
             for {set k 0} {$k < [llength $ends]} {incr k} {
                 if {[lindex $ends $k] + $track_space <= $x1} {set chosen $k; break}
@@ -537,9 +569,20 @@ foreach channel [lrange $channel_order 0 end-1] {
             } else {
                 lset ends $chosen $x2
             }
-            lappend placed_tracks [list $net $x1 $x2 [expr {$line + $chosen}]]
+            set number [expr {$line + $chosen}]
+            if {$kind eq "self"} {
+                lappend placed_tracks [list [lindex $nets 0] $x1 [expr {-$x1}] $number]
+            } else {
+                lappend placed_tracks [list [lindex $nets 0] $x1 $x2 $number]
+                lappend placed_tracks [list [lindex $nets 1] [expr {-$x2}] [expr {-$x1}] $number]
+            }
         }
         incr line [llength $ends]
+        foreach item $own {
+            lassign $item nets x1 x2 kind
+            lappend placed_tracks [list [lindex $nets 0] $x1 $x2 $line]
+            incr line
+        }
     }
     dict set tracks $channel $placed_tracks
     dict set track_lines $channel $line
