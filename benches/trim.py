@@ -1,6 +1,6 @@
 """Start-up trim bench: the controller's search on the comparator, then its offset before and after trim."""
 
-from benches.runner import header_lines, link_cosim, run_folder, run_ngspice, setting
+from benches.runner import FAST_TRANSIENT, header_lines, link_cosim, run_folder, run_ngspice, setting
 from measure.trim import NAMES, phase_thresholds, trim_figures
 from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
@@ -15,10 +15,7 @@ def deck(vdd, cosim):
     code_nodes = " ".join(f"code{i}" for i in range(14, -1, -1))
     lines = ["* Flensar trim bench", *header_lines(), ""]
     lines += [
-        "* Trapezoidal integration, a 1 ns print step and a looser charge tolerance",
-        "* take this run from 67 s to 18 s at slow_cold. Thresholds move by up to",
-        "* 0.2 mV between integration settings, which is the bench's own spread.",
-        ".option method=trap chgtol=1e-13",
+        FAST_TRANSIENT,
         "",
         "* supplies; the logic supply feeds only the standard cells",
         "vvdd vdd 0 {vdd}",
@@ -31,7 +28,7 @@ def deck(vdd, cosim):
         "",
         "* controller and bisection sequencer through d_cosim",
         "abin [clk rst_src cmp] [clk_d rst_d cmp_d] bridge_in",
-        f"aseq [clk_d rst_d cmp_d] [cmp_en_d sign_d mag3_d mag2_d mag1_d mag0_d half_d ph1_d ph0_d {' '.join(f'c{i}_d' for i in range(14, -1, -1))}] sequencer",
+        f"aseq [clk_d rst_d cmp_d] [sample_en_d short_en_d cmp_en_d sign_d mag3_d mag2_d mag1_d mag0_d half_d ph1_d ph0_d {' '.join(f'c{i}_d' for i in range(14, -1, -1))}] sequencer",
         f'.model sequencer d_cosim simulation="ivlng" sim_args=["{cosim}"] delay=0.4n',
         "* One threshold at vdd/2: a band between two thresholds reaches Icarus as x,",
         "* and 0 to x to 1 counts as two rising clock edges.",

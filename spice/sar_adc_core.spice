@@ -34,24 +34,25 @@ xc top vref vss a8 a7 a6 a5 a4 a3 a2 a1 b8 b7 b6 b5 b4 b3 b2 b1 a0 cdac
 
 * buffers from the controller
 * They drive the bottom-plate drivers' gates, so they run from the analog
-* supply and their power counts with the DAC's.
-xba8 down8 vss vss vdd vdd da8 sky130_fd_sc_hd__buf_4
-xba7 down7 vss vss vdd vdd da7 sky130_fd_sc_hd__buf_4
-xba6 down6 vss vss vdd vdd da6 sky130_fd_sc_hd__buf_2
-xba5 down5 vss vss vdd vdd da5 sky130_fd_sc_hd__buf_2
-xba4 down4 vss vss vdd vdd da4 sky130_fd_sc_hd__buf_2
-xba3 down3 vss vss vdd vdd da3 sky130_fd_sc_hd__buf_2
-xba2 down2 vss vss vdd vdd da2 sky130_fd_sc_hd__buf_2
-xba1 down1 vss vss vdd vdd da1 sky130_fd_sc_hd__buf_2
+* supply and their power counts with the DAC's. Sized for the drivers of
+* 14 fF units, 2.5 times the first array's.
+xba8 down8 vss vss vdd vdd da8 sky130_fd_sc_hd__buf_8
+xba7 down7 vss vss vdd vdd da7 sky130_fd_sc_hd__buf_8
+xba6 down6 vss vss vdd vdd da6 sky130_fd_sc_hd__buf_4
+xba5 down5 vss vss vdd vdd da5 sky130_fd_sc_hd__buf_4
+xba4 down4 vss vss vdd vdd da4 sky130_fd_sc_hd__buf_4
+xba3 down3 vss vss vdd vdd da3 sky130_fd_sc_hd__buf_4
+xba2 down2 vss vss vdd vdd da2 sky130_fd_sc_hd__buf_4
+xba1 down1 vss vss vdd vdd da1 sky130_fd_sc_hd__buf_4
 xba0 lsb_down vss vss vdd vdd da0 sky130_fd_sc_hd__buf_2
-xbb8 up8 vss vss vdd vdd db8 sky130_fd_sc_hd__inv_4
-xbb7 up7 vss vss vdd vdd db7 sky130_fd_sc_hd__inv_4
-xbb6 up6 vss vss vdd vdd db6 sky130_fd_sc_hd__inv_2
-xbb5 up5 vss vss vdd vdd db5 sky130_fd_sc_hd__inv_2
-xbb4 up4 vss vss vdd vdd db4 sky130_fd_sc_hd__inv_2
-xbb3 up3 vss vss vdd vdd db3 sky130_fd_sc_hd__inv_2
-xbb2 up2 vss vss vdd vdd db2 sky130_fd_sc_hd__inv_2
-xbb1 up1 vss vss vdd vdd db1 sky130_fd_sc_hd__inv_2
+xbb8 up8 vss vss vdd vdd db8 sky130_fd_sc_hd__inv_8
+xbb7 up7 vss vss vdd vdd db7 sky130_fd_sc_hd__inv_8
+xbb6 up6 vss vss vdd vdd db6 sky130_fd_sc_hd__inv_4
+xbb5 up5 vss vss vdd vdd db5 sky130_fd_sc_hd__inv_4
+xbb4 up4 vss vss vdd vdd db4 sky130_fd_sc_hd__inv_4
+xbb3 up3 vss vss vdd vdd db3 sky130_fd_sc_hd__inv_4
+xbb2 up2 vss vss vdd vdd db2 sky130_fd_sc_hd__inv_4
+xbb1 up1 vss vss vdd vdd db1 sky130_fd_sc_hd__inv_4
 
 * bottom-plate drivers, one unit driver per eight elements
 xda8 da8 a8 vref vss cdac_driver_x16
