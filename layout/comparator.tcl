@@ -487,6 +487,55 @@ proc trunk_x {column} {
 set tracks [dict create]     ;# channel -> list of {net x1 x2 line}
 set track_lines [dict create] ;# channel -> number of lines
 
+# Pairs {lower upper}: a stub from below of the first net passes a stub from
+# above of the second, so the first net's track must be the lower one.
+proc stub_order {channel} {
+    global terminals stack stub_w
+    if {![dict exists $terminals $channel]} {return {}}
+    set channel_index [lsearch $stack [list channel $channel]]
+    set from_below {}
+    set from_above {}
+    foreach terminal [dict get $terminals $channel] {
+        lassign $terminal net x offset kind row
+        if {[lsearch $stack [list row $row]] < $channel_index} {
+            lappend from_below [list $net $x]
+        } else {
+            lappend from_above [list $net $x]
+        }
+    }
+    set pairs {}
+    foreach b $from_below {
+        foreach a $from_above {
+            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < $stub_w + 0.14} {
+                lappend pairs [list [lindex $b 0] [lindex $a 0]]
+            }
+        }
+    }
+    return [lsort -unique $pairs]
+}
+
+# Tracks of their own go in an order that keeps stubs from crossing.
+proc order_own {channel items} {
+    set pairs [stub_order $channel]
+    set ordered {}
+    while {[llength $items]} {
+        set next -1
+        for {set k 0} {$k < [llength $items]} {incr k} {
+            set net [lindex $items $k 0 0]
+            set blocked 0
+            foreach pair $pairs {
+                lassign $pair lower upper
+                if {$upper eq $net && [lsearch -index {0 0} $items $lower] >= 0} {set blocked 1}
+            }
+            if {!$blocked} {set next $k; break}
+        }
+        if {$next < 0} {set next 0}
+        lappend ordered [lindex $items $next]
+        set items [lreplace $items $next $next]
+    }
+    return $ordered
+}
+
 foreach channel [lrange $channel_order 0 end-1] {
     set index [lsearch $channel_order $channel]
     set spans [dict create]
@@ -578,7 +627,7 @@ foreach channel [lrange $channel_order 0 end-1] {
             }
         }
         incr line [llength $ends]
-        foreach item $own {
+        foreach item [order_own $channel $own] {
             lassign $item nets x1 x2 kind
             lappend placed_tracks [list [lindex $nets 0] $x1 $x2 $line]
             incr line
