@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by working concrete cases through it by hand: ordinary
 operation, limits and mode changes, and the budgets. A second reading of the plan added cases S1 to
-S3. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+S3, and a reading of the first cut's netlists, benches and figures with the kit's capacitor model
+added DR11 to DR18. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Runs now" means the test is part of ``make test``; otherwise the row names the
 part that will bring it. Figures in the failing cases and fixes are the review's own hand
 calculations, not simulations. Figures under "Covered by" come from the CI run named in README.md's
@@ -26,8 +27,10 @@ results, on the schematic.
      - One uncounted strobe at -2.3 mV, then alternating +-2.3 mV, each timed to the output that
        must move, worse polarity printed, no move printed as the full time to the next strobe.
        Wrong decisions at +-2.3 mV and +-300 mV are counted.
-     - decision bench, rows decision_time and wrong_decisions (runs now). The swapped-feedforward
-       fault and the .ic cross-check come with the corners and the fault list (pending).
+     - decision bench, rows decision_time and wrong_decisions (runs now). A second copy of the
+       comparator in the same deck starts with its output latch forced the other way by .ic, and
+       row decision_latch_check holds the two decision times within 10 ps (runs now). The
+       swapped-feedforward fault, fault_feedforward_swapped, is aimed at wrong_decisions.
    * - DR2
      - A trim search that keeps each bit while the polarity holds truncates, so the residual spans a
        whole step. At a 3 mV step two of 20 samples exceed 2.5 mV with probability 0.87.
@@ -53,24 +56,27 @@ results, on the schematic.
      - Serious
      - short_switch at most 1.5 kOhm at 1.62 V and -40 C with the plates at 0.9 V, and two settling
        cycles before the first trim strobe.
-     - adc bench, row trim_plate_difference at 0.1 LSB (runs now). The start-up at +-90% on 20
-       mismatch samples at slow_cold is a longer run that comes with the corners (pending).
+     - adc bench, row trim_plate_difference at 0.1 LSB (runs now); switches bench, row
+       short_resistance at 1.0 kOhm with 7.2 pF plates (runs now). The start-up at +90%, 0 and
+       -90% on 20 mismatch samples at slow_cold is ``make startup``, outside CI, recorded in
+       doc/startup_mismatch.md.
    * - DR5
      - A unit dropped from one half of the CDAC, or a swapped feedforward pair, moves its row too
        little to be caught.
      - Serious
      - The CDAC fault drops one unit from every half (about 38 dB). The feedforward fault is aimed
        at the wrong-decision count at +-300 mV.
-     - Both faults come with the parts they test, the model and the corner runs (pending,
-       listed under faults).
+     - fault_feedforward_swapped, aimed at wrong_decisions (runs now). The CDAC fault comes with
+       the model, whose weights it must move (pending, fault_cdac_short_unit).
    * - DR6
      - A stretch row with its own ``at`` and a search replayed in every bisection step cost 4 to 8
        CPU-hours.
      - Serious
      - Every trim row shares one ``at``, and each run is one ngspice process that searches once
        and bisects with one strobe a step.
-     - trim bench (runs now). Each run is one ngspice process of 92 cycles, but the 60 runs still
-       cost 85 CPU-minutes against 30 (listed as trim_bench_cost).
+     - trim bench (runs now). Each run is one ngspice process of 86 cycles. The first cut's runs
+       took 67 s each on one core, and trapezoidal integration with a looser charge tolerance
+       brought them to 18 s (doc/failures.md, trim runs over 30 s).
    * - DR7
      - The kickback row had no stimulus, and its peak at 0.6 V fails on a harmless transient.
      - Serious
@@ -95,6 +101,65 @@ results, on the schematic.
      - Minor
      - 20 uW budgeted, total 160 uW against 300 uW.
      - adc bench, row power (runs now).
+   * - DR11
+     - The CDAC unit was sized from a 0.3% mismatch, but the kit's reference model of
+       cap_mim_m3_1 gives 2.8% / sqrt(W L) an instance, 1.87% for the 1.5 um unit, which leaves the
+       stretch SNDR to chance.
+     - Serious
+     - The unit is 2.5 um by 2.5 um (1.12%, 14.0 fF at tt, 7.2 pF a side), and each bit-half is one
+       kit instance whose mult, mf and m equal its unit count. The combined model that the benches
+       load draws only 0.47% / sqrt(W L mult); we size from the larger figure. Switches, drivers
+       and the boost capacitor scale with the array.
+     - tests/test_cdac.py (unit size and counts, runs now); every row at the three corners on the
+       larger array (runs now). The SNDR over 20 mismatch samples comes with the model (pending).
+   * - DR12
+     - A decap of ten times the array recovers more slowly through the bench's 20 ohm: with 80 pF
+       the plate difference is 0.14 LSB off 5 ns after the bit-8 step.
+     - Serious
+     - vref_decap stays at 30 pF.
+     - vref bench, row vref_share at 0.02 LSB at every corner (runs now).
+   * - DR13
+     - The release of rst_n is not synchronised, so a release near a clock edge can start part of
+       the controller's state a cycle late.
+     - Serious
+     - A two-flop synchroniser on the release.
+     - Comes with the controller's self-checking bench (pending, controller_bench).
+   * - DR14
+     - The power window held eight conversions but seven reference recharges, so power read about
+       2% low. The benches' last arithmetic had no tests.
+     - Minor
+     - The window runs half a period past the first dvalid edge to half a period past the last, so
+       every conversion in it has its own recharge. Endpoint fit, residuals, range margin and the
+       window live in measure/.
+     - tests/test_power.py (a known recharge train, and a window one recharge short that reads
+       low), tests/test_trim.py, tests/test_codes.py (runs now).
+   * - DR15
+     - With the synchroniser, cycle n starts at edge n + 2, but the benches count edges from the
+       release.
+     - Serious
+     - Benches take their instants from cmp_en, short_en, ready and dvalid once the synchroniser
+       lands. The power window already takes its instants from dvalid.
+     - Comes with the synchroniser (pending, controller_bench).
+   * - DR16
+     - Bit steps simulated on the cdac netlist include its top-wire estimate, and the gain measured
+       on sar_adc_core includes it again, which would move the model's +90% code by 2.5 LSB.
+     - Minor
+     - The model takes the weights normalised to their sum and the gain from sar_adc_core alone.
+     - Comes with the model (pending, model_agreement).
+   * - DR17
+     - Doubling the switch without its boost capacitor boosts to 0.86 vdd, about 67 ohm and 0.51 ns
+       at vin = 1.5 V.
+     - Minor
+     - The boost capacitor scales with the gate load, to about 1.05 pF.
+     - switches bench, row sampler_time_constant at 0.45 ns at every corner (runs now), and the
+       crossings in doc/crossings.md.
+   * - DR18
+     - In pure RTL an unknown comparator output would be taken as a decision. In the
+       co-simulation the bridge has one threshold and never passes an unknown.
+     - Minor
+     - No change.
+     - The controller's reset test in Icarus fails on any unknown output (pending,
+       controller_reset).
    * - S1
      - The SNDR row takes nothing from the bootstrapped switch, and the adc bench applies only DC.
        A sampler giving 50 dB at slow_cold would leave the true SNDR near 49.5 dB while the model
@@ -109,9 +174,11 @@ results, on the schematic.
        between inp-xp and inn-xn adds 0.7 mV of kickback at 1.98 V, which the symmetric schematic
        never shows, and trim units under 1 fF are as exposed.
      - Serious
-     - Not built yet. The drawn comparator's configuration must carry decision, kickback, noise and
-       trim rows, all taken from its extracted netlist.
-     - Pending with the drawn comparator (signoff/pending).
+     - The comparator is drawn by layout/comparator.tcl. Its layout key in signoff/flensar.toml
+       puts the extracted netlist (capacitance only) under every comparator row there, and
+       signoff/comparator.toml holds the decision row with DRC and LVS on the comparator alone.
+     - decision, kickback, noise, trim and adc benches on the extracted comparator (runs now);
+       fault_trim_wrong_node is aimed at lvs.
    * - S3
      - No row holds the routed controller to the 2.3 ns that the DAC leaves it. An unconstrained
        flow passes with outputs 5 ns late, and the whole-circuit bench fixes the delay at 0.4 ns.

@@ -10,6 +10,7 @@ NAMES = ["clk", "inp", "inn", "cmp", "ph1", "ph0", "sign", "mag3", "mag2", "mag1
 PHASES = {1: "pretrim", 2: "full_code", 3: "trimmed"}
 STROBE_DELAY = 0.45       # of a period after the rising edge: input settled, strobe still low
 HOLD_READ = 0.3e-9        # decision read this long before the capture edge
+HALF_STEP_ALLOWANCE_MV = 0.1   # a rounded code leaves at most half a step and this
 
 
 def phase_thresholds(time, waves, vdd, cycles, period=CLOCK_PERIOD, least=10):
@@ -47,7 +48,8 @@ def trim_figures(found, limit_mv, stretch_mv, steps=15):
 
     The full code is applied in the direction that the pre-trim offset needs,
     so its shift counts only in that direction. The trim step is the shift of
-    the full code over its steps.
+    the full code over its steps. A rounded code leaves the residual within half
+    a step and the allowance, and the half-step margin is what is left of that.
     """
     missing = [name for name in PHASES.values() if name not in found]
     if missing:
@@ -74,4 +76,5 @@ def trim_figures(found, limit_mv, stretch_mv, steps=15):
         "pretrim_signed_offset_mv": pretrim,
         "range_margin_mv": shift - abs(pretrim),
         "trim_step_mv": shift / steps,
+        "half_step_margin_mv": shift / steps / 2 + HALF_STEP_ALLOWANCE_MV - abs(residual),
     }

@@ -97,6 +97,7 @@ def test_figures_of_a_negative_offset():
     assert figures["trim_step_mv"] == pytest.approx(21.0 / 15)
     assert figures["residual_within_limit"] == 1.0
     assert figures["residual_within_stretch_limit"] == 1.0
+    assert figures["half_step_margin_mv"] == pytest.approx(0.7 + 0.1 - 0.4)
 
 
 def test_figures_of_a_positive_offset_count_the_shift_downwards():
@@ -105,6 +106,13 @@ def test_figures_of_a_positive_offset_count_the_shift_downwards():
     assert figures["range_margin_mv"] == pytest.approx(15.0)
     assert figures["trim_step_mv"] == pytest.approx(1.4)
     assert figures["residual_offset_mv"] == pytest.approx(-0.4)
+    assert figures["half_step_margin_mv"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("residual", [0.9e-3, -0.9e-3])
+def test_residual_past_half_a_step_leaves_a_negative_margin(residual):
+    found = {"pretrim": 6.0e-3, "full_code": -15.0e-3, "trimmed": residual}
+    assert trim_figures(found, 2.5, 1.5)["half_step_margin_mv"] == pytest.approx(0.8 - 0.9)
 
 
 def test_full_code_the_wrong_way_gives_a_negative_margin():

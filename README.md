@@ -61,10 +61,21 @@ plan that is not built yet.
 ```
 make          # build netlists, CDAC and controller, then convert eight DC inputs at tt
 make test     # build, pytest, signoff run on every configuration in signoff/, pending list
+make layout   # draw the comparator in Magic (build/layout/comparator.gds)
+make crossings  # shortest benches at five crossing corners, outside CI (doc/crossings.md)
+make startup  # start-up over 20 mismatch samples at slow_cold, outside CI (doc/startup_mismatch.md)
 ```
 
 `make` prints the trim code the controller found and the eight raw DC codes. `.ci/run` installs
 what the tests use (pytest) and calls `make test` with an empty HOME.
+
+## Stability and start-up
+
+The ADC has no feedback amplifier and no self-biased block, so it has no loop whose stability or
+start-up could be shown. The comparator, the sampling switches, the short switch and the drivers
+are clocked or static, and the reference and the clock come from outside. The only start-up the
+circuit has is the controller's trim after reset, which `make startup` runs over 20 mismatch
+samples with the input held at +90%, 0 and -90% of full scale (doc/startup_mismatch.md).
 
 ## Tools
 
@@ -95,11 +106,13 @@ released, once the trim search has ended.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf schematics and the scripts in xschem/typeout/ that type them out |
+| xschem/ | leaf schematics drawn in xschem, each with its symbol |
 | spice/ | hand-written analog core, and the CDAC netlist with its generator |
+| layout/ | the Magic script that draws the comparator with its trim array, and its plot |
+| crossings/ | the corners at the crossings of the specification's ranges and their table |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | ngspice decks and command benches of signoff/flensar.toml |
 | measure/ | measurement code used by the benches |
 | tests/ | pytest tests, controller testbenches and the d_cosim smoke deck |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | design review table and design failures |

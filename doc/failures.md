@@ -122,3 +122,38 @@ At slow_cold the kickback bench printed 0.0149 mV, and signoff refused it as a f
 to lack its unit's prefix, because it is 80 times under the 1.2 mV limit. The value is real (signoff
 sim of the same bench gave 0.044 mV at tt and 0.055 mV at fast_hot), so the bench lists the figure
 in `as_printed`.
+
+## Sampling switch too slow for the 2.5 um array
+
+With the CDAC unit at 2.5 um (7.2 pF a side) the first cut's bootstrapped switch (Msw 14 um) had
+87 ohm at vin = 1.5 V at slow_cold, and its time constant with the array was 0.76 ns against the
+0.45 ns budget (switches bench, `signoff sim` at slow_cold on commit b258ec4). Msw, Min, Mpass, Mgp
+and Mgd were doubled, Mbot and Mchg follow, and the boost capacitor went from 412 fF to about
+1.05 pF so that the boosted drive holds with the larger gate load. The same bench then gave 42 ohm
+and 0.36 ns at slow_cold (commit 2659bc8).
+
+## Short switch over 1 kOhm at slow and cold
+
+The first cut's short switch (20 um of low-threshold PMOS) had 1.28 kOhm at slow_cold with both
+plates at vcm (switches bench, commit b258ec4), above the 1.0 kOhm that two settling cycles need
+with 7.2 pF plates. The PMOS halves are 16 um each and the NMOS halves 3 um, for 0.80 kOhm
+(commit 63013a5).
+
+## Trim runs over 30 s
+
+Each trim run took 67 s on one core at slow_cold (one run of the deck of commit d8ec7be, with
+ngspice's own analysis time). Most of it went into the 37,000 time points that gear integration at
+reltol 1e-4 and a 100 ps print step forced, with 10,000 more rejected. A print step of 1 ns saved
+little, trapezoidal integration a third, and a charge tolerance of 1e-13 (default 1e-14) half of
+what was left. Twelve bisection steps a phase (40 uV apart) instead of fourteen take six cycles
+off the 92. The run now takes 18 s with the same trim code. Between these settings the phase
+thresholds moved by up to 0.2 mV in both directions, which is the bench's own numerical spread,
+not a trend of the faster setting.
+
+## Whole-circuit run cost
+
+On this machine, with the other cores busy, the adc bench of commit e300c1d (1,024 MIM instances)
+took 10 min 50 s at tt. With one kit instance a bit-half (34 instances) it took 7 min 54 s at tt
+and 11 min at slow_cold. Trapezoidal integration with the looser charge tolerance and a 1 ns print
+step took the slow_cold conversion run from about 10 min to 2 min 36 s, with the same eight codes,
+the same driver delay and power within 0.1%.
