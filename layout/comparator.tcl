@@ -1,7 +1,7 @@
 # SIZES (um)
 set input_w 8.0             ;# Min_p, Min_n, total width
 set input_l 0.35
-set input_parts 4           ;# devices each side of the common-centroid row
+set input_parts 4           ;# parts of Min_p and of Min_n, half in each row of the quad
 set tail1_w 2.0
 set tail2_w 4.0
 set tail3_w 2.0
@@ -172,7 +172,7 @@ proc gencell_model {model} {
     error "unknown model $model"
 }
 
-# SCHEMATIC PLACEMENT
+# PLACEMENT
 set rows [dict create]
 
 # trim select logic, one gate a group of columns, P over N
@@ -313,8 +313,8 @@ proc row_extent {row} {
 }
 
 # TERMINALS
-# A terminal is {net x y_offset kind} in a channel, where y_offset is from
-# the row centre line and kind is gate, sd or ring.
+# A terminal is {net x y_offset kind row} in a channel, where y_offset is
+# from the row centre line and kind is gate, sd or ring.
 set terminals [dict create]
 set stack_index 0
 foreach item $stack {
@@ -388,10 +388,10 @@ proc column_take {net column low high} {
 # With a partner, the net takes a column left of the axis and its partner
 # the mirrored one. A net that is its own mirror takes the axis, or a
 # mirrored pair of columns for itself.
-proc trunk_place {net desired low high {partner ""}} {
+proc trunk_place {net desired low high partner} {
     global column_pitch
     set start [expr {int(round($desired / $column_pitch))}]
-    if {$partner ne "" && $start >= 0} {set start -1}
+    if {$start >= 0} {set start -1}
     for {set step 0} {$step < 400} {incr step} {
         foreach column [list [expr {$start - $step}] [expr {$start + $step}]] {
             if {$partner eq $net && $column == 0 && [column_free 0 $low $high]} {
@@ -686,25 +686,10 @@ proc net_track {channel net} {
 # Two-sided channels: a stub from below must end under any stub of another
 # net that comes from above at the same place.
 foreach channel [lrange $channel_order 0 end-1] {
-    if {![dict exists $terminals $channel]} continue
-    set channel_index [lsearch $stack [list channel $channel]]
-    set from_below {}
-    set from_above {}
-    foreach terminal [dict get $terminals $channel] {
-        lassign $terminal net x offset kind row
-        set line [lindex [net_track $channel $net] 3]
-        if {[lsearch $stack [list row $row]] < $channel_index} {
-            lappend from_below [list $net $x $line]
-        } else {
-            lappend from_above [list $net $x $line]
-        }
-    }
-    foreach b $from_below {
-        foreach a $from_above {
-            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < $stub_w + 0.14
-                && [lindex $b 2] >= [lindex $a 2]} {
-                error "stubs of [lindex $b 0] and [lindex $a 0] cross in $channel"
-            }
+    foreach pair [stub_order $channel] {
+        lassign $pair lower upper
+        if {[lindex [net_track $channel $lower] 3] >= [lindex [net_track $channel $upper] 3]} {
+            error "stubs of $lower and $upper cross in $channel"
         }
     }
 }
