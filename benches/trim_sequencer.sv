@@ -8,6 +8,8 @@ module trim_sequencer #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        cmp,
+  output logic        sample_en,
+  output logic        short_en,
   output logic        cmp_en,
   output logic        trim_sign,
   output logic [3:0]  trim_mag,
@@ -72,8 +74,12 @@ module trim_sequencer #(
     end
   end
 
-  // COMPARATOR LINES
+  // SWITCH AND COMPARATOR LINES
+  // The bisections keep the sampling switches tracking, so in a whole-core
+  // bench the input reaches the comparator through the top plates.
   always_comb begin
+    sample_en = (phase == 2'd0) ? ctrl_sample_en : 1'b1;
+    short_en  = (phase == 2'd0) ? ctrl_short_en : 1'b0;
     case (phase)
       2'd0: begin
         cmp_en     = ctrl_cmp_en;
@@ -113,20 +119,20 @@ endmodule
 // and the first node of each XSPICE port list is the most significant bit.
 module trim_sequencer_cosim (
   input  logic [2:0]  in_vec,            // clk, rst_n, cmp
-  output logic [23:0] out_vec            // cmp_en, trim_sign, trim_mag[3:0], trim_half, phase[1:0], input_code[14:0]
+  output logic [25:0] out_vec            // sample_en, short_en, cmp_en, trim_sign, trim_mag[3:0], trim_half, phase[1:0], input_code[14:0]
 );
 
-  logic        cmp_en, trim_sign, trim_half;
+  logic        sample_en, short_en, cmp_en, trim_sign, trim_half;
   logic [3:0]  trim_mag;
   logic [1:0]  phase;
   logic [14:0] input_code;
 
   trim_sequencer sequencer (
     .clk(in_vec[2]), .rst_n(in_vec[1]), .cmp(in_vec[0]),
-    .cmp_en(cmp_en), .trim_sign(trim_sign), .trim_mag(trim_mag), .trim_half(trim_half),
+    .sample_en(sample_en), .short_en(short_en), .cmp_en(cmp_en), .trim_sign(trim_sign), .trim_mag(trim_mag), .trim_half(trim_half),
     .phase(phase), .input_code(input_code)
   );
 
-  assign out_vec = {cmp_en, trim_sign, trim_mag, trim_half, phase, input_code};
+  assign out_vec = {sample_en, short_en, cmp_en, trim_sign, trim_mag, trim_half, phase, input_code};
 
 endmodule

@@ -18,13 +18,13 @@ module tb_trim_sequencer;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        cmp = 1'b0;
-    logic        cmp_en, trim_sign, trim_half;
+    logic        sample_en, short_en, cmp_en, trim_sign, trim_half;
     logic [3:0]  trim_mag;
     logic [1:0]  phase;
     logic [14:0] input_code;
 
     trim_sequencer #(.STEPS(STEPS)) dut (
-        .clk, .rst_n, .cmp, .cmp_en, .trim_sign, .trim_mag, .trim_half, .phase, .input_code
+        .clk, .rst_n, .cmp, .sample_en, .short_en, .cmp_en, .trim_sign, .trim_mag, .trim_half, .phase, .input_code
     );
 
     always #(PERIOD / 2.0) clk = !clk;
@@ -116,11 +116,18 @@ module tb_trim_sequencer;
                     fail($sformatf("cmp_en = %b during the search", cmp_en));
                 if (trim_half !== (cycle >= 10 && cycle < 34))
                     fail($sformatf("trim_half = %b during the search", trim_half));
+                // The controller tracks again from the edge that raises ready.
+                if (sample_en !== (cycle < 2 || cycle >= 40))
+                    fail($sformatf("sample_en = %b during the search", sample_en));
+                if (short_en !== (cycle >= 3 && cycle < 36))
+                    fail($sformatf("short_en = %b during the search", short_en));
             end else begin
                 if (phase !== 2'(1 + (cycle - FIRST_BISECTION) / (STEPS + 1))
                         && !(phase === 2'd3 && cycle >= FIRST_BISECTION + 2 * (STEPS + 1)))
                     fail($sformatf("phase %0d", phase));
                 if (cmp_en !== 1'b1) fail("cmp_en low during a bisection");
+                if (sample_en !== 1'b1) fail("sampling switches open during a bisection");
+                if (short_en !== 1'b0) fail("short switch closed during a bisection");
                 if (trim_half !== 1'b0) fail("trim_half high during a bisection");
                 case (phase)
                     2'd1: if ({trim_sign, trim_mag} !== 5'd0) fail("trim applied before trim");
