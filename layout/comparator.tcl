@@ -20,8 +20,6 @@ set inv_n_w 0.42
 set out_p_w 1.68
 set out_n_w 0.84
 set core_l 0.15
-set cap_w 2.7
-set cap_l 2.7
 
 set unit_w 0.42
 set unit_l 0.22
@@ -350,7 +348,6 @@ set channel_order {}
 foreach item $stack {
     if {[lindex $item 0] eq "channel"} {lappend channel_order [lindex $item 1]}
 }
-lappend channel_order mim
 
 set net_channels [dict create]
 set net_xs [dict create]
@@ -447,33 +444,6 @@ foreach item $spanning {
     }
 }
 
-# CAPACITORS
-# The top plate (xp, xn) leaves through metal4 to a via3 pad over its own
-# trunk beside the capacitor, and the bottom plate (vss) takes a metal3 trunk
-# straight down. The kit's cell puts the plate centre 0.73 um off its own
-# centre and its metal3 reaches cap_w/2 + 0.93 either side. Other metal3 is
-# kept 1.3 um from the bottom plate (capm.2b, capm.11).
-set mim_index [expr {[llength $channel_order] - 1}]
-set mim_half_w [expr {$cap_w / 2.0 + 0.93}]
-set xp_low [tcl::mathfunc::max {*}[dict get $net_channels xp]]
-set vss_low [tcl::mathfunc::max {*}[dict get $net_channels vss]]
-set pad_column [trunk_place xp -6.0 $xp_low $mim_index xn]
-set pad_x [expr {$pad_column * $column_pitch}]
-set mim_offset [on_grid [expr {abs($pad_x) + $mim_half_w + 1.5}]]
-set vss_column [expr {-int(round($mim_offset / $column_pitch))}]
-set found 0
-foreach step {0 1 -1 2 -2 3 -3} {
-    set column [expr {$vss_column + $step}]
-    if {abs(abs($column * $column_pitch) - $mim_offset) > $mim_half_w - 0.5} continue
-    if {[column_free $column $vss_low $mim_index] && [column_free [expr {-$column}] $vss_low $mim_index]} {
-        column_take vss $column $vss_low $mim_index
-        column_take vss [expr {-$column}] $vss_low $mim_index
-        set found 1
-        break
-    }
-}
-if {!$found} {error "no column under the capacitors for their bottom plates"}
-
 proc trunk_x {column} {
     global column_pitch
     return [expr {$column * $column_pitch}]
@@ -536,7 +506,7 @@ proc order_own {channel items} {
     return $ordered
 }
 
-foreach channel [lrange $channel_order 0 end-1] {
+foreach channel $channel_order {
     set index [lsearch $channel_order $channel]
     set spans [dict create]
     set sides [dict create]
@@ -668,7 +638,6 @@ foreach item $stack {
     }
     incr stack_index
 }
-set mim_y [expr {$y + 1.4 + $cap_l / 2.0 + 0.2}]
 
 proc track_y {channel line} {
     global channel_base track_pitch
@@ -685,7 +654,7 @@ proc net_track {channel net} {
 
 # Two-sided channels: a stub from below must end under any stub of another
 # net that comes from above at the same place.
-foreach channel [lrange $channel_order 0 end-1] {
+foreach channel $channel_order {
     foreach pair [stub_order $channel] {
         lassign $pair lower upper
         if {[lindex [net_track $channel $lower] 3] >= [lindex [net_track $channel $upper] 3]} {
@@ -763,13 +732,6 @@ dict for {name row} $rows {
     place $ring 0 [expr {($top + $bottom) / 2.0}]
 }
 
-# capacitors
-set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
-load comparator_parts
-# The xp capacitor is flipped so that both bottom-plate straps face outward.
-place $mim_cell [expr {-$mim_offset}] $mim_y h
-place $mim_cell $mim_offset $mim_y
-
 # stubs and vias to the tracks
 dict for {channel items} $terminals {
     foreach terminal $items {
@@ -801,21 +763,12 @@ dict for {channel items} $tracks {
 }
 
 # trunks
-set mim_pad_y [expr {$mim_y + $cap_l / 2.0 - 0.5}]
 foreach trunk $trunks {
     lassign $trunk net column low high
     set x [trunk_x $column]
     set ys {}
     for {set index $low} {$index <= $high} {incr index} {
         set channel [lindex $channel_order $index]
-        if {$channel eq "mim"} {
-            if {$net eq "vss"} {
-                lappend ys [expr {$mim_y - $cap_l / 2.0}]
-            } else {
-                lappend ys $mim_pad_y
-            }
-            continue
-        }
         set track [net_track $channel $net]
         if {![llength $track]} continue
         set ytrack [track_y $channel [lindex $track 3]]
@@ -825,16 +778,6 @@ foreach trunk $trunks {
     set half [expr {$trunk_w / 2.0}]
     rect m3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] \
             [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
-    if {$high == $mim_index && $net ne "vss"} {
-        # top plate: metal4 from the plate's contacts out to a via3 over the trunk
-        set side [expr {$x < 0 ? -1 : 1}]
-        set plate_x [expr {$side * ($mim_offset - 0.73)}]
-        set x1 [expr {min($x, $plate_x) - 0.2}]
-        set x2 [expr {max($x, $plate_x) + 0.2}]
-        rect m4 $x1 [expr {$mim_pad_y - 0.2}] $x2 [expr {$mim_pad_y + 0.2}]
-        square via3 $x $mim_pad_y 0.32
-        rect m3 [expr {$x - 0.2}] [expr {$mim_pad_y - 0.2}] [expr {$x + 0.2}] [expr {$mim_pad_y + 0.2}]
-    }
 }
 
 # FLATTEN, LABELS, PORTS

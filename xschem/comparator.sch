@@ -11,8 +11,8 @@ T {clocked tail, its width sets} 960 230 0 0 0.2 0.2 {}
 T {the integration window} 960 250 0 0 0.2 0.2 {}
 T {precharge, 1 um restores xp and xn} 600 -300 0 0 0.2 0.2 {}
 T {well within the reset half-cycle} 600 -280 0 0 0.2 0.2 {}
-T {MIM load, about 46 fF on xp and xn} 800 0 0 0 0.2 0.2 {}
-T {for the noise budget} 800 20 0 0 0.2 0.2 {}
+T {no capacitor on xp and xn, the drawn} 800 -40 0 0 0.2 0.2 {}
+T {wiring loads each with about 30 fF} 800 -20 0 0 0.2 0.2 {}
 T {strobe inverter, drives only the stage 2 tail} 360 680 0 0 0.2 0.2 {}
 T {stage 2 tail, wide so stage 2} 1760 -390 0 0 0.2 0.2 {}
 T {follows stage 1 without delay} 1760 -370 0 0 0.2 0.2 {}
@@ -58,8 +58,6 @@ N 700 70 700 110 {}
 N 700 110 1100 110 {}
 N 1100 70 1100 110 {}
 N 900 110 900 140 {}
-N 700 -90 780 -90 {}
-N 1020 -90 1100 -90 {}
 N 100 40 660 40 {}
 N 100 300 1180 300 {}
 N 1180 40 1180 300 {}
@@ -279,10 +277,6 @@ C {devices/lab_pin.sym} 660 -200 0 0 {name=l24 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 1140 -200 0 1 {name=l25 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l26 sig_type=std_logic lab=strobe}
 C {devices/lab_wire.sym} 800 110 0 0 {name=l27 sig_type=std_logic lab=tail1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -60 0 0 {name=Cx_p model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -60 0 1 {name=Cx_n model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -30 3 0 {name=l28 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -30 3 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 820 -120 0 0 {name=l30 sig_type=std_logic lab=xp}
 C {devices/lab_wire.sym} 1200 -60 0 0 {name=l31 sig_type=std_logic lab=xn}
 C {sky130_fd_pr/pfet_01v8.sym} 480 480 0 0 {name=Msb_p
