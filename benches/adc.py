@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches.runner import FAST_TRANSIENT, ROOT, BenchError, header_lines, link_cosim, run_folder, run_ngspice, setting
+from benches.runner import LOOSE_CHARGE, ROOT, BenchError, header_lines, link_cosim, run_folder, run_ngspice, setting
 from measure.adc import driver_delay, plate_difference, step_gain
 from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
 from measure.power import average_power, conversion_window
@@ -134,7 +134,7 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim):
              "v(trim_mag1)", "v(trim_mag0)", *[f"v({node})" for node in DRIVER_NODES],
              "i(vvdd)", "i(vvref)", "v(vref_src)"]
     lines += [
-        FAST_TRANSIENT,
+        LOOSE_CHARGE,
         "",
         "* STIMULUS",
         f"vinp vinp_src 0 pwl({inp})",

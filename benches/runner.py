@@ -60,11 +60,13 @@ def header_lines():
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"']
 
 
-# Trapezoidal integration and a looser charge tolerance take the long clocked
-# runs four times faster. Against gear at the default tolerance, the whole-circuit
-# run gave the same codes, driver delay and power within 0.1%, and the trim run
-# moved thresholds by up to 0.2 mV, which is its own spread between settings.
-FAST_TRANSIENT = ".option method=trap chgtol=1e-13"
+# Trapezoidal integration takes a long clocked run a third faster than gear and
+# moves no comparator threshold by more than 1 uV. A looser charge tolerance
+# takes the whole-circuit run four times faster with the same codes, driver
+# delay and power within 0.1%, but it moves thresholds by up to 0.2 mV and makes
+# decisions near a threshold inconsistent, so the trim runs keep the default.
+TRAPEZOIDAL = ".option method=trap"
+LOOSE_CHARGE = ".option method=trap chgtol=1e-13"
 
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"

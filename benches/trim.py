@@ -1,6 +1,6 @@
 """Start-up trim bench: the controller's search on the comparator, then its offset before and after trim."""
 
-from benches.runner import FAST_TRANSIENT, header_lines, link_cosim, run_folder, run_ngspice, setting
+from benches.runner import TRAPEZOIDAL, header_lines, link_cosim, run_folder, run_ngspice, setting
 from measure.trim import NAMES, phase_thresholds, trim_figures
 from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
@@ -15,7 +15,7 @@ def deck(vdd, cosim):
     code_nodes = " ".join(f"code{i}" for i in range(14, -1, -1))
     lines = ["* Flensar trim bench", *header_lines(), ""]
     lines += [
-        FAST_TRANSIENT,
+        TRAPEZOIDAL,
         "",
         "* supplies; the logic supply feeds only the standard cells",
         "vvdd vdd 0 {vdd}",
