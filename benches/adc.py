@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches.runner import LOOSE_CHARGE, ROOT, BenchError, header_lines, link_cosim, run_folder, run_ngspice, setting
+from benches.runner import LOOSE_CHARGE, ROOT, TRAPEZOIDAL, BenchError, header_lines, link_cosim, run_folder, run_ngspice, setting
 from measure.adc import driver_delay, plate_difference, step_gain
 from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
 from measure.power import average_power, conversion_window
@@ -83,6 +83,7 @@ def gain_deck(vdd, vcm, vref):
 
     lines = common_lines(vdd, vcm, vref, "top-plate gain from bit 8")
     lines += [
+        TRAPEZOIDAL,
         "",
         "* STIMULUS",
         f"vinp vinp_src 0 pwl({steps(vcm, inp)})",
