@@ -71,10 +71,10 @@ def steps(initial, events, ramp=0.1e-9):
     return " ".join(text)
 
 
-def gain_deck(vdd, vcm, vref):
+def gain_deck(vdd, vcm, vref, points=GAIN_POINTS):
     """Comparator in reset, sample then step bit 8 once at each plate level."""
     inp, inn, sample_en, dac = [], [], [], {"hi": [], "lo": []}
-    for index, (_, difference, side) in enumerate(GAIN_POINTS):
+    for index, (_, difference, side) in enumerate(points):
         start = index * GAIN_WINDOW
         inp.append((start + 1e-9, vcm + difference / 2))
         inn.append((start + 1e-9, vcm - difference / 2))
@@ -100,7 +100,7 @@ def gain_deck(vdd, vcm, vref):
         "",
         ".control",
         "save v(xcore.top_p) v(xcore.top_n) v(vref)",
-        f"tran 100p {len(GAIN_POINTS) * GAIN_WINDOW:.6g}",
+        f"tran 100p {len(points) * GAIN_WINDOW:.6g}",
         "wrdata gain.dat v(xcore.top_p) v(xcore.top_n) v(vref)",
         ".endc",
         ".end",
@@ -108,12 +108,12 @@ def gain_deck(vdd, vcm, vref):
     return "\n".join(lines) + "\n"
 
 
-def top_plate_gain(time, waves):
+def top_plate_gain(time, waves, points=GAIN_POINTS):
     """G = Carray / (Carray + Cp) at each plate level, from the bit-8 step."""
     difference = waves["top_p"] - waves["top_n"]
     return {name: step_gain(time, difference, waves["vref"], index * GAIN_WINDOW + 50e-9,
                             index * GAIN_WINDOW + 85e-9)
-            for index, (name, _, _) in enumerate(GAIN_POINTS)}
+            for index, (name, _, _) in enumerate(points)}
 
 
 def conversion_deck(vdd, vcm, vref, full_scale, cosim):
