@@ -7,9 +7,11 @@ STARTUP_OUT ?= build/startup
 
 .PHONY: startup
 
-startup: build
+# The comparator is simulated from its layout, so the GDS is built as well.
+startup: build layout
 	@commit=$$(git rev-parse --short HEAD); \
-	git diff --quiet HEAD -- benches measure rtl spice xschem signoff || commit="$$commit with local changes"; \
+	git diff --quiet HEAD -- benches measure rtl spice xschem layout 'signoff/*.toml' startup.mk \
+	    || commit="$$commit with local changes"; \
 	start=$$(date +%s); status=0; \
 	$(SIGNOFF) sim benches/startup.toml startup --corner slow_cold --samples 20 -j 6 \
 	    --out $(STARTUP_OUT) || status=1; \
