@@ -59,7 +59,8 @@ from 4 to 2 um.
 
 MIM loads of 4 um by 4 um gave 63 fF on each first-stage node, which slows the decision for no
 noise benefit that the limit needs. They are 2.7 um by 2.7 um, for 44 fF at tt (`signoff sim` of the noise bench, which prints the
-node capacitance).
+node capacitance). The drawn comparator no longer has them (see the next entry on the drawn
+wiring).
 
 ## Trim step too small, then an offset that followed trim_sign
 
@@ -157,3 +158,23 @@ took 10 min 50 s at tt. With one kit instance a bit-half (34 instances) it took 
 and 11 min at slow_cold. Trapezoidal integration with the looser charge tolerance and a 1 ns print
 step took the slow_cold conversion run from about 10 min to 2 min 36 s, with the same eight codes,
 the same driver delay and power within 0.1%.
+
+## Drawn wiring tripled the comparator's decision time
+
+The first extracted comparator (commit 9e7875e) carried about 31 fF of wiring on each of xp and
+xn, 18 fF on lp and ln and 10 fF on ap and an, and its decision time at slow_cold rose from
+0.98 ns on the schematic to 2.22 ns (`signoff run signoff/comparator.toml`). The two 2.7 um MIM
+loads on xp and xn were then more than the noise budget needs, so they were taken out of the
+schematic and the layout, and the wiring alone loads the first stage. The decision time at
+slow_cold is 2.10 ns and at tt 1.40 ns (commit 47b673f, same run), against 3 ns. The rest of the
+slowdown is the latch and second-stage wiring, which the next layout pass must shorten.
+
+## Swapped feedforward pair caught only at fast and hot
+
+The planned fault, a feedforward pair with swapped polarity, was expected to decide +-300 mV
+inputs wrongly. On the schematic it changes the decision time by under 1 ps at every corner and
+decides nothing wrongly, because the latch is set by ap and an through its cross-coupled pair
+before the feedforward pair acts. On the extracted layout it holds the output through the
++-2.3 mV strobes at fast_hot, so two of them decide wrongly, and the fault is caught there
+(`signoff sim` of the decision bench on a patched copy of commit 47b673f). The +-300 mV strobes
+decide correctly at every corner with the fault in place.
