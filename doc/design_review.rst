@@ -30,7 +30,7 @@ results, on the schematic.
      - decision bench, rows decision_time and wrong_decisions (runs now). A second copy of the
        comparator in the same deck starts with its output latch forced the other way by .ic, and
        row decision_latch_check holds the two decision times within 10 ps (runs now). The
-       swapped-feedforward fault, fault_feedforward_swapped, is aimed at wrong_decisions.
+       swapped-feedforward fault, feedforward_swapped, is aimed at wrong_decisions (runs now).
    * - DR2
      - A trim search that keeps each bit while the polarity holds truncates, so the residual spans a
        whole step. At a 3 mV step two of 20 samples exceed 2.5 mV with probability 0.87.
@@ -66,8 +66,10 @@ results, on the schematic.
      - Serious
      - The CDAC fault drops one unit from every half (about 38 dB). The feedforward fault is aimed
        at the wrong-decision count at +-300 mV.
-     - fault_feedforward_swapped, aimed at wrong_decisions (runs now). The CDAC fault comes with
-       the model, whose weights it must move (pending, fault_cdac_short_unit).
+     - feedforward_swapped, aimed at wrong_decisions (runs now). It is caught on the extracted
+       comparator at fast_hot, where two -2.3 mV strobes decide wrongly, and not at +-300 mV
+       (doc/failures.md). The CDAC fault comes with the model, whose weights it must move
+       (pending, fault_cdac_short_unit).
    * - DR6
      - A stretch row with its own ``at`` and a search replayed in every bisection step cost 4 to 8
        CPU-hours.
