@@ -22,7 +22,7 @@ T {Long L, delays the
 Mbot enable.} 660 -25 0 0 0.2 0.2 {}
 T {Minimum NOR. sample turns
 Mbot off at once.} 960 -25 0 0 0.2 0.2 {}
-T {Each 16 um by 16 um, about 1.05 pF in all,
+T {Each 17 um by 17 um, about 1.2 pF in all,
 for a boosted Vgs of about 0.9 vdd.} 1300 -30 0 0 0.2 0.2 {}
 T {Recharges Cboost to vdd in hold,
 off once g is boosted. Well on bt.} 1330 -220 0 0 0.2 0.2 {}
@@ -41,8 +41,8 @@ T {Gate at vdd keeps Mgd within
 vdd while g is boosted.} 2880 380 0 0 0.2 0.2 {}
 T {Pulls g down in about
 0.12 ns, scaled with Msw.} 2880 490 0 0 0.2 0.2 {}
-T {W for 42 ohm at vin = 1.5 V, ss, -40 C,
-1.62 V, so 0.36 ns into the array.} 3000 650 0 0 0.2 0.2 {}
+T {W for 0.42 ns into the array at vin = 1.5 V,
+ss, 85 C, 1.62 V, the slowest crossing.} 3000 650 0 0 0.2 0.2 {}
 N 0 30 1340 30 {lab=vdd}
 N 0 390 1340 390 {lab=vss}
 N 260 30 260 160 {lab=vdd}
@@ -342,8 +342,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 -150 2 0 {name=l6 sig_type=std_logic lab=g}
 C {devices/lab_wire.sym} 1600 -60 0 1 {name=l7 sig_type=std_logic lab=bt}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 30 0 0 {name=Cboost1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 30 0 0 {name=Cboost2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 30 0 0 {name=Cboost1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 30 0 0 {name=Cboost2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1600 150 0 1 {name=l8 sig_type=std_logic lab=bb}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 250 0 0 {name=Mbot
 L=0.15
@@ -476,7 +476,7 @@ C {devices/lab_pin.sym} 2820 420 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 520 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 580 1 0 {name=Msw
 L=0.15
-W=28
+W=32
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
