@@ -178,3 +178,11 @@ before the feedforward pair acts. On the extracted layout it holds the output th
 +-2.3 mV strobes at fast_hot, so two of them decide wrongly, and the fault is caught there
 (`signoff sim` of the decision bench on a patched copy of commit 47b673f). The +-300 mV strobes
 decide correctly at every corner with the fault in place.
+
+## Sampling switch slow at the slow and hot crossing
+
+The first `make crossings` (commit e59826d) found the sampling switch's time constant with the
+array at 0.49 ns at slow process, 1.62 V and 85 C, against 0.45 ns, while the three CI corners
+met it. Msw went from 28 to 32 um and the boost capacitors from 16 to 17 um a side, which gave
+0.42 ns there and 0.31 ns at slow_cold (`signoff run signoff/crossing.toml` and `signoff sim` of
+the switches bench, commit 0bbee93). The crossing stays in CI as signoff/crossing.toml.
