@@ -74,7 +74,7 @@ def read_runs(spec):
 
 
 def table(runs, failed, samples):
-    rows, problems, agreeing, residuals, spreads, steps, plates = [], [], 0, {}, [], [], []
+    rows, problems, agreeing, residuals, spreads, steps, plates, moved = [], [], 0, {}, [], [], [], []
     for sample in range(1, samples + 1):
         figures = runs.get(sample, {})
         for level in LEVELS:
@@ -96,6 +96,7 @@ def table(runs, failed, samples):
                                 f"against {codes[1]} at 0, so they differ by more than one trim step.")
             offset_spread = spread([figures[level]["pretrim_signed_offset_mv"] for level in LEVELS])
             spreads.append(offset_spread)
+            moved.append(spread([figures[level]["residual_offset_mv"] for level in LEVELS]))
             if offset_spread > SAME_DRAW_MV:
                 problems.append(f"Sample {sample}: the pre-trim offsets at the three levels spread over "
                                 f"{offset_spread:.3f} mV, more than {SAME_DRAW_MV} mV, so the levels may not "
@@ -106,7 +107,7 @@ def table(runs, failed, samples):
         rows.append(f"| {sample} | {' | '.join(codes)} | {mark} | {' | '.join(offsets)} | {pretrim} |")
     for (sample, level), reason in sorted(failed.items()):
         problems.append(f"Sample {sample} at {level_name(level)}: the run failed ({reason}).")
-    return rows, problems, agreeing, residuals, spreads, steps, plates
+    return rows, problems, agreeing, residuals, spreads, steps, plates, moved
 
 
 def document(out, samples, commit, minutes):
@@ -119,7 +120,7 @@ def document(out, samples, commit, minutes):
     if len(netlists) != 1:
         raise MeasureError("the runs differ in their cells, or none lists them")
     corner = corners.pop()
-    rows, problems, agreeing, residuals, spreads, steps, plates = table(runs, failed, samples)
+    rows, problems, agreeing, residuals, spreads, steps, plates, moved = table(runs, failed, samples)
 
     lines = [
         "# Start-up trim over mismatch",
@@ -170,8 +171,8 @@ def document(out, samples, commit, minutes):
         summary.append(f"The worst residual offset after trim is {residual:+.3f} mV (sample {sample} at "
                        f"{level_name(level)}), over the {judged} sample{'s' * (judged != 1)} with all three runs.")
     if spreads:
-        summary.append(f"The pre-trim offsets of a sample spread over at most {max(spreads) * 1e3:.1f} uV "
-                       "across the three levels.")
+        summary.append(f"The pre-trim offsets of a sample spread over at most {max(spreads) * 1e3:.2g} uV "
+                       f"across the three levels, and its residuals over at most {max(moved) * 1e3:.0f} uV.")
     if plates:
         summary.append(f"With +90% or -90% held, the top plates were at most {max(plates) * 1e3:.1f} uV "
                        "apart at the first sign strobe.")
