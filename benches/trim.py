@@ -6,7 +6,10 @@ from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
 INPUT_UNIT = 10e-6          # volts per step of the sequencer's input code
 INPUT_ZERO = 16384
-CYCLES = 86
+# Phase 3 starts at cycle 67 and its bisection ends with the decision read at
+# edge 80. The run stops before edge 81, so the sequencer's restart at code zero
+# never joins phase 3, where a residual near zero would meet it twice.
+CYCLES = 81
 
 
 def deck(vdd, cosim):
@@ -63,7 +66,7 @@ def deck(vdd, cosim):
         "",
         ".control",
         "save v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
-        f"tran 1n {5e-9 + CYCLES * period:.6g}",
+        f"tran 1n {5e-9 + (CYCLES - 0.5) * period:.6g}",
         "wrdata trim.dat v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
         ".endc",
         ".end",
