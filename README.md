@@ -19,6 +19,26 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
                            dac_hi/dac_lo [8:0]   sar_ctrl (SystemVerilog) -> dout[9:0], dvalid, ready
 ```
 
+## Design
+
+- The CDAC unit is a cap_mim_m3_1 of 2.5 um by 2.5 um (14.0 fF at tt, 512 units and 7.2 pF a
+  side). The kit's reference model of that capacitor draws a relative sigma of 2.8% / sqrt(W L)
+  an instance, which gives 1.12% a unit. The combined model that the benches load draws only
+  0.47% / sqrt(W L), and we size from the larger figure. Each bit-half is one kit instance with
+  mult, mf and m equal to its unit count, so it carries exactly its units' statistics.
+- The sampling switch (Msw 32 um) has a time constant of at most 0.45 ns with the array at every
+  corner and at the slow, hot, low-supply crossing. The short switch has at most 1.0 kOhm with
+  both plates at vcm. The reference is decoupled by 30 pF, which the bench's 20 ohm source
+  recharges so that vref's share of the plate difference is under 0.02 LSB 5 ns after the bit-8
+  step.
+- The comparator with its trim array is drawn by layout/comparator.tcl in Magic from the kit's
+  device generators: a cross-coupled input quad, every other stage mirrored about one axis,
+  dummies at the ends of each row and a guard ring round each row. Its drawn wiring (about 30 fF
+  on each first-stage node) replaces the MIM loads that the schematic first had. Every comparator
+  row runs on its extracted netlist (capacitance only).
+
+![Comparator layout](doc/comparator_layout.png)
+
 ## Results
 
 All figures below come from one run of `.ci/run` on a fresh clone of commit 7b3bd4f, which ran
