@@ -33,8 +33,8 @@ vpch pch_src 0 pwl(0 {vdd}
 + {7*period+open} {vdd} {7*period+open+ramp} 0 {8*period+close} 0 {8*period+close+ramp} {vdd}
 + {9*period+open} {vdd} {9*period+open+ramp} 0 {10*period+close} 0 {10*period+close+ramp} {vdd}
 + {11*period+open} {vdd} {11*period+open+ramp} 0)
-xpch pch_src vss vss vdd vdd pch sky130_fd_sc_hd__buf_2
-xpchb pch vss vss vdd vdd pch_b sky130_fd_sc_hd__inv_2
+xpch pch_src vss vss vdd vdd pch sky130_fd_sc_hd__buf_8
+xpchb pch vss vss vdd vdd pch_b sky130_fd_sc_hd__inv_8
 
 * TOP PLATES
 * Both CDAC sides in their sampling state: vref halves and the LSB on vref,
@@ -45,18 +45,19 @@ xplate_p top_p vref vss vref vref vref vref vref vref vref vref vss vss vss vss 
 xplate_n top_n vref vss vref vref vref vref vref vref vref vref vss vss vss vss vss vss vss vss vref cdac
 
 * SWITCHES
-* The precharge switch is wide and low-threshold because it must move 2.8 pF
+* The precharge switch is wide and low-threshold because it must move 7.2 pF
 * by 1.2 V within 13 ns at 1.62 V and -40 C.
-.param wpre = 40
+.param wpre = 160
+.param nfpre = 16
 .param wsw = 10
-.param junction_pre = {wpre/4*0.29*2}
-.param perimeter_pre = {2*2*(wpre/4+0.29)}
+.param junction_pre = {wpre/2*0.29}
+.param perimeter_pre = {nfpre*(wpre/nfpre+0.29)}
 .param junction = {wsw*0.29}
 .param perimeter = {2*(wsw+0.29)}
-xpre_pn top_p pch pre_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wpre} nf=4 ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
-xpre_pp top_p pch_b pre_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wpre} nf=4 ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
-xpre_nn top_n pch pre_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wpre} nf=4 ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
-xpre_np top_n pch_b pre_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wpre} nf=4 ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
+xpre_pn top_p pch pre_p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wpre} nf={nfpre} ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
+xpre_pp top_p pch_b pre_p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wpre} nf={nfpre} ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
+xpre_nn top_n pch pre_n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={wpre} nf={nfpre} ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
+xpre_np top_n pch_b pre_n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W={wpre} nf={nfpre} ad={junction_pre} as={junction_pre} pd={perimeter_pre} ps={perimeter_pre}
 
 * The comparator switch stays closed, so the plates and the comparator inputs
 * form one floating node on each side during the measured window.

@@ -186,3 +186,12 @@ array at 0.49 ns at slow process, 1.62 V and 85 C, against 0.45 ns, while the th
 met it. Msw went from 28 to 32 um and the boost capacitors from 16 to 17 um a side, which gave
 0.42 ns there and 0.31 ns at slow_cold (`signoff run signoff/crossing.toml` and `signoff sim` of
 the switches bench, commit 0bbee93). The crossing stays in CI as signoff/crossing.toml.
+
+## Kickback bench could not precharge the larger plates at slow and cold
+
+The first CI run on the 7.2 pF array (commit d6a81fe) stopped the kickback bench at slow_cold:
+its 40 um precharge switch left the plates at -1.80 mV against +2.31 mV, so the two measured
+windows had unequal levels and the measurement refused them. The bench's precharge switch is now
+160 um wide in 16 fingers, driven by buf_8 and inv_8, and the same bench gives 2.36 mV of
+precharge and 0.012 mV of kickback at slow_cold (`signoff sim` at slow_cold, commit after
+d6a81fe).
