@@ -41,37 +41,61 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a fresh clone of commit 7b3bd4f, which ran
-`signoff run signoff/flensar.toml` at the tt, slow_cold and fast_hot corners and ended in SIGNOFF
-OPEN. Every one of them is from the schematic (xschem leaves with estimated wire loads, on the
-kit's transistors), never from an extracted layout or a model, because neither exists yet.
+All figures below come from one run of `.ci/run` on a fresh clone of commit dadd6fd with an empty
+HOME. It ran `signoff run` on signoff/comparator.toml (SIGNOFF PASS), signoff/crossing.toml
+(SIGNOFF PASS) and signoff/flensar.toml at the tt, slow_cold and fast_hot corners (SIGNOFF OPEN,
+every open item on the pending list). The comparator is simulated from its extracted layout
+(capacitance only) in every bench. Every other block is simulated from its schematic, with
+estimated wire loads. signoff's own status words read "on the schematic" whenever a run holds any
+schematic, so the Netlist column says which netlist the comparator was. No figure comes from a
+model, because the model does not exist yet.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| residual_offset (20 samples within 2.5 mV after trim) | at least 0.95 | 1.00 | slow_cold | met |
-| residual_offset_stretch (within 1.5 mV) | at least 0.95 | 1.00 | slow_cold | met, stretch |
-| pretrim_offset, largest of 20 samples | printed | 7.80 mV | slow_cold | record |
-| trim_range, range less pre-trim offset | at least 0 mV | 12.6 mV | slow_cold, worst of 60 samples | met |
-| decision_time at 2.3 mV | at most 3 ns | 0.978 ns | slow_cold, worst corner | met |
-| kickback, 2.3 mV precharge | at most 1.2 mV | 0.061 mV | fast_hot, worst corner | met |
-| comparator_noise (.noise estimate) | at most 1.0 mV rms | 0.315 mV rms | fast_hot, worst corner | met |
-| dc_codes_typical | at most 2 LSB | 0.43 LSB | tt | met |
-| dc_codes | at most 4 LSB | 0.57 LSB | slow_cold, worst corner | met |
-| power | at most 300 uW | 57.6 uW | tt | met |
-| model_agreement | at most 1 LSB | none | | pending, no model yet |
-| sndr, sndr_stretch | at least 54 dB, 57 dB | none | | pending, no model yet |
-| controller_bench, controller_reset | 0 | none | | pending, not built yet |
-| controller setup and hold slack, route | at least 0 ns, 0 | none | | pending, flow not built yet |
-| comparator_area | printed | none | | pending, not drawn yet |
-| wrong_decisions (project row) | 0 | 0 | every corner | met |
-| trim_plate_difference at the first trim strobe (project row) | at most 0.1 LSB | 1.3e-5 LSB | slow_cold, worst corner | met |
-| driver_delay, clock edge to bit-8 bottom plate (project row) | at most 2.3 ns | 1.05 ns | slow_cold, worst corner | met |
+| Row | Limit | Result | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| residual_offset (20 samples within 2.5 mV after trim) | at least 0.95 | 1.00 | slow_cold | comparator extracted | met |
+| residual_offset_stretch (within 1.5 mV) | at least 0.95 | 1.00 | slow_cold | comparator extracted | met, stretch |
+| pretrim_offset, largest of 20 samples | printed | 11.54 mV | slow_cold | comparator extracted | record |
+| trim_range, range less pre-trim offset | at least 0 mV | 7.26 mV | slow_cold, worst of 60 samples | comparator extracted | met |
+| decision_time at 2.3 mV (whole-circuit configuration) | at most 3 ns | 2.085 ns | slow_cold, worst corner | extracted | met |
+| decision_time at 2.3 mV (comparator configuration) | at most 3 ns | 2.096 ns | slow_cold, worst corner | extracted | met |
+| kickback, 2.3 mV precharge | at most 1.2 mV | 0.037 mV | fast_hot, worst corner | comparator extracted | met |
+| comparator_noise (.noise estimate) | at most 1.0 mV rms | 0.281 mV rms | fast_hot, worst corner | extracted | met |
+| dc_codes_typical | at most 2 LSB | 0.57 LSB | tt | comparator extracted, rest schematic | met |
+| dc_codes | at most 4 LSB | 0.71 LSB | slow_cold, worst corner | comparator extracted, rest schematic | met |
+| power | at most 300 uW | 117.3 uW | tt | comparator extracted, rest schematic | met |
+| model_agreement | at most 1 LSB | none | | | pending, no model yet |
+| sndr, sndr_stretch | at least 54 dB, 57 dB | none | | | pending, no model yet |
+| controller_bench, controller_reset | 0 | none | | | pending, not built yet |
+| controller setup and hold slack, route | at least 0 ns, 0 | none | | | pending, flow not built yet |
+| comparator_area | printed | 3797 um2 (60.6 um by 62.7 um) | bounding box | layout | record, stretch |
+| wrong_decisions (project row) | 0 | 0 | every corner | comparator extracted | met |
+| decision_latch_check (project row) | at most 10 ps | 1.8e-5 ps | every corner | comparator extracted | met |
+| trim_residual_bound, half step plus 0.1 mV less the residual (project row) | at least 0 mV | 0.178 mV | slow_cold, worst of 20 samples | comparator extracted | met |
+| trim_plate_difference at the first trim strobe (project row) | at most 0.1 LSB | 0.0026 LSB | slow_cold, worst corner | comparator extracted, rest schematic | met |
+| driver_delay, clock edge to bit-8 bottom plate (project row) | at most 2.3 ns | 1.10 ns | slow_cold, worst corner | comparator extracted, rest schematic | met |
+| vref_share 5 ns after the bit-8 step (project row) | at most 0.02 LSB | 0.0128 LSB | slow_cold, worst corner | schematic | met |
+| sampler_time_constant (project row) | at most 0.45 ns | 0.315 ns | slow_cold, worst corner | schematic | met |
+| sampler_time_constant at ss, 1.62 V, 85 C (signoff/crossing.toml) | at most 0.45 ns | 0.42 ns | slow_hot | schematic | met |
+| short_resistance (project row) | at most 1.0 kOhm | 0.80 kOhm | slow_cold, worst corner | schematic | met |
 
-The same run found trim code steps of 1.35 to 1.40 mV at slow_cold, 2.05 to 2.11 mV at tt and
-2.57 to 2.63 mV at fast_hot (the trim bench's trim_step_mv), a top-plate gain of 0.976 at tt
-(adc's top_plate_gain) and the eight raw codes 51, 183, 314, 446, 577, 709, 840 and 972 at tt for
-inputs from -90% to +90% of the measured full scale. The whole CI run took 1473 s of wall time on
-this machine, whose signoff used its 8 cores, and 127 CPU-minutes in all.
+The same run found the trim step (the trim bench's trim_step_mv) from 1.22 to 1.29 mV at
+slow_cold, 1.89 to 1.97 mV at tt and 2.37 to 2.45 mV at fast_hot, residual offsets after trim
+within -0.54 to +0.54 mV in the 20 slow_cold samples, a top-plate gain of 0.986 at tt (adc's
+top_plate_gain) and the eight raw codes 51, 183, 314, 446, 578, 709, 841 and 973 at tt for inputs
+from -90% to +90% of the measured full scale. The swapped-feedforward fault was caught by
+wrong_decisions and the layout fault by lvs.
+
+The whole CI run took 989 s of wall time on this machine, whose signoff used its 8 cores, and
+88 CPU-minutes in all (5284 s of user and system time). Each of the 60 trim runs took 37 to 62 s
+(median 49 s) with every core busy, and each whole-circuit run 5.8 to 6.3 minutes a corner, of
+which the top-plate gain deck took 1.2 minutes.
+
+Two records are kept outside CI. The crossings (`make crossings`, doc/crossings.md) met every
+row at the five crossing corners on commit 637a09f, after a first run on commit e59826d had found
+the sampling switch at 0.49 ns at slow process, 1.62 V and 85 C. The start-up over mismatch
+(`make startup`, doc/startup_mismatch.md, commit 5efc99a) found the same trim code at +90%, 0 and
+-90% of full scale in 20 of 20 slow_cold samples, with residuals within 0.74 mV; it ran with the
+28 um sampling switch that came before the 32 um one.
 
 Rows marked pending are listed with their reasons in `signoff/pending`, with every part of the
 plan that is not built yet.
@@ -99,11 +123,14 @@ samples with the input held at +90%, 0 and -90% of full scale (doc/startup_misma
 
 ## Tools
 
-The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with NumPy and
-pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/flensar.toml`
-judges every row of the specification at the tt, slow_cold and fast_hot corners. Only a last line
-of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, which is the state of this release.
+The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3 with the kit's
+sky130A technology, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this
+machine, which runs its own DRC, LVS and extraction. `signoff run signoff/flensar.toml` judges
+every row of the specification at the tt, slow_cold and fast_hot corners,
+`signoff run signoff/comparator.toml` judges the drawn comparator (DRC, LVS, extraction and its
+decision row) and `signoff run signoff/crossing.toml` holds the sampling switch at the slow, hot,
+low-supply crossing. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, which is the state of this release.
 
 ## Interface
 

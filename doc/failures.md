@@ -140,16 +140,24 @@ plates at vcm (switches bench, commit b258ec4), above the 1.0 kOhm that two sett
 with 7.2 pF plates. The PMOS halves are 16 um each and the NMOS halves 3 um, for 0.80 kOhm
 (commit 63013a5).
 
-## Trim runs over 30 s
+## Trim runs over 30 s (open)
 
 Each trim run took 67 s on one core at slow_cold (one run of the deck of commit d8ec7be, with
 ngspice's own analysis time). Most of it went into the 37,000 time points that gear integration at
-reltol 1e-4 and a 100 ps print step forced, with 10,000 more rejected. A print step of 1 ns saved
-little, trapezoidal integration a third, and a charge tolerance of 1e-13 (default 1e-14) half of
-what was left. Twelve bisection steps a phase (40 uV apart) instead of fourteen take six cycles
-off the 92. The run now takes 18 s with the same trim code. Between these settings the phase
-thresholds moved by up to 0.2 mV in both directions, which is the bench's own numerical spread,
-not a trend of the faster setting.
+reltol 1e-4 and a 100 ps print step forced, with 10,000 more rejected. Three attempts were made:
+
+- A print step of 1 ns, trapezoidal integration and twelve bisection steps a phase (40 uV apart)
+  instead of fourteen took the run to about 40 s, with every threshold within 1 uV of gear's.
+- A charge tolerance of 1e-13 (default 1e-14) took it to 18 s, but thresholds then moved by up to
+  0.2 mV and, over 20 samples at slow_cold, decisions near a threshold came out inconsistent in 5
+  runs, which stopped them, and the residuals spread to 1.6 mV. It was not kept.
+- Stopping the run before the sequencer restarts its last bisection took five cycles off, and it
+  also keeps a second test at code zero out of the last phase, where a residual close to zero
+  would meet it twice.
+
+On the extracted comparator a run now takes about 35 s with two runs on the machine, and 37 to
+62 s (median 49 s) in the CI run of commit dadd6fd with every core busy, against 30 s. The row
+stays open in signoff/pending.
 
 ## Whole-circuit run cost
 
@@ -157,7 +165,8 @@ On this machine, with the other cores busy, the adc bench of commit e300c1d (1,0
 took 10 min 50 s at tt. With one kit instance a bit-half (34 instances) it took 7 min 54 s at tt
 and 11 min at slow_cold. Trapezoidal integration with the looser charge tolerance and a 1 ns print
 step took the slow_cold conversion run from about 10 min to 2 min 36 s, with the same eight codes,
-the same driver delay and power within 0.1%.
+the same driver delay and power within 0.1%. In the CI run of commit dadd6fd, with the extracted
+comparator and every core busy, a whole-circuit run took 5.8 to 6.3 min a corner.
 
 ## Drawn wiring tripled the comparator's decision time
 
@@ -193,5 +202,4 @@ The first CI run on the 7.2 pF array (commit d6a81fe) stopped the kickback bench
 its 40 um precharge switch left the plates at -1.80 mV against +2.31 mV, so the two measured
 windows had unequal levels and the measurement refused them. The bench's precharge switch is now
 160 um wide in 16 fingers, driven by buf_8 and inv_8, and the same bench gives 2.36 mV of
-precharge and 0.012 mV of kickback at slow_cold (`signoff sim` at slow_cold, commit after
-d6a81fe).
+precharge and 0.012 mV of kickback at slow_cold (`signoff sim` at slow_cold, commit dadd6fd).
