@@ -8,7 +8,7 @@ added DR11 to DR18. Each row gives the failing case, its severity, the fix or th
 run that covers it. "Runs now" means the test is part of ``make test``; otherwise the row names the
 part that will bring it. Figures in the failing cases and fixes are the review's own hand
 calculations, not simulations. Figures under "Covered by" come from the CI run named in README.md's
-results, on the schematic.
+results, with the comparator extracted from its layout and every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +76,10 @@ results, on the schematic.
      - Serious
      - Every trim row shares one ``at``, and each run is one ngspice process that searches once
        and bisects with one strobe a step.
-     - trim bench (runs now). Each run is one ngspice process of 86 cycles. The first cut's runs
-       took 67 s each on one core, and trapezoidal integration with a looser charge tolerance
-       brought them to 18 s (doc/failures.md, trim runs over 30 s).
+     - trim bench (runs now). Each run is one ngspice process of 81 cycles. The 60 runs took 37 to
+       62 s each with every core busy in the CI run named in README.md, against the 30 s a run
+       that this finding allows, so the cost stays open after three attempts (trim_bench_cost in
+       signoff/pending, doc/failures.md).
    * - DR7
      - The kickback row had no stimulus, and its peak at 0.6 V fails on a harmless transient.
      - Serious
