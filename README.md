@@ -87,7 +87,8 @@ wrong_decisions and the layout fault by lvs.
 
 The whole CI run took 989 s of wall time on this machine, whose signoff used its 8 cores, and
 88 CPU-minutes in all (5284 s of user and system time). A last run on commit 1f465c2, which
-changed only README and doc/ since, gave the same tables in 820 s and 71 CPU-minutes. Each of the 60 trim runs took 37 to 62 s
+changed only README, doc/ and the text of a project-own pending row since, gave the same tables in
+820 s and 71 CPU-minutes. Each of the 60 trim runs took 37 to 62 s
 (median 49 s) with every core busy, and each whole-circuit run 5.8 to 6.3 minutes a corner, of
 which the top-plate gain deck took 1.2 minutes.
 
