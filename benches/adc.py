@@ -2,14 +2,13 @@
 
 import numpy as np
 
-from benches.runner import LOOSE_CHARGE, ROOT, TRAPEZOIDAL, BenchError, header_lines, link_cosim, run_folder, run_ngspice, setting
+from benches.runner import (FIRST_EDGE, LOOSE_CHARGE, ROOT, TRAPEZOIDAL, BenchError, clock_lines, cosim_lines,
+                            header_lines, link_cosim, reset_line, run_folder, run_ngspice, setting)
 from measure.adc import driver_delay, plate_difference, step_gain
 from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
 from measure.power import average_power, conversion_window
 from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
-FIRST_EDGE = 5e-9             # first rising edge of the bench clock, before reset is released
-RESET_RELEASE = 12e-9
 TRIM_CYCLES = 40
 CONVERSION_CYCLES = 12
 CONVERSIONS = 8
@@ -35,7 +34,6 @@ def edge(cycle):
 
 
 def common_lines(vdd, vcm, vref, title):
-    period = CLOCK_PERIOD
     core_pins = " ".join(CORE_INPUTS)
     return [
         f"* Flensar whole circuit: {title}",
@@ -50,8 +48,7 @@ def common_lines(vdd, vcm, vref, title):
         "rvref vref_src vref 20",
         "",
         "* CLOCK",
-        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
-        "xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
+        *clock_lines(),
         "",
         "* INPUTS",
         "rinp vinp_src vinp 50",
@@ -140,16 +137,10 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim):
         "* STIMULUS",
         f"vinp vinp_src 0 pwl({inp})",
         f"vinn vinn_src 0 pwl({inn})",
-        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 0.1e-9:.6g} {{vdd}})",
+        reset_line(),
         "",
         "* CONTROLLER",
-        "* The bridges switch at half of this corner's vdd with no unknown band, which",
-        "* Icarus would see as x and so as a second rising clock edge. They add 10 ps; the",
-        "* controller's 0.4 ns stands for a kit flop's clock-to-output.",
-        f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=100p t_fall=100p",
-        f'.model controller d_cosim simulation="ivlng" sim_args=["{cosim}"] delay=0.4n',
-        "abin [clk rst_src cmp] [clk_d rst_d cmp_d] bridge_in",
+        *cosim_lines(vdd, "controller", cosim),
         f"actrl [clk_d rst_d cmp_d] [{digital}] controller",
         f"about [{digital}] [{analog}] bridge_out",
         "",

@@ -5,10 +5,12 @@ import pathlib
 import re
 import subprocess
 
-from measure.waveform import MeasureError
+from measure.waveform import CLOCK_PERIOD, MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIRST_EDGE = 5e-9             # first rising edge of the bench clock, before reset is released
+RESET_RELEASE = 12e-9
 
 
 class BenchError(MeasureError):
@@ -58,6 +60,33 @@ def header_lines():
     if not pathlib.Path(cells).is_file():
         raise BenchError(f"standard cells not found at {cells}")
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"']
+
+
+def clock_lines():
+    """The bench clock through a kit buffer, from the analog supply's logic twin vddd."""
+    period = CLOCK_PERIOD
+    return [
+        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
+        "xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
+    ]
+
+
+def reset_line():
+    """rst_src, released between two clock edges."""
+    return f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 0.1e-9:.6g} {{vdd}})"
+
+
+def cosim_lines(vdd, model, compiled):
+    """Bridges and the d_cosim model of a compiled controller, with clk, rst_src and cmp bridged in."""
+    return [
+        "* The bridges switch at half of this corner's vdd with no unknown band, which",
+        "* Icarus would see as x and so as a second rising clock edge. They add 10 ps; the",
+        "* controller's 0.4 ns stands for a kit flop's clock-to-output.",
+        f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=100p t_fall=100p",
+        f'.model {model} d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=0.4n',
+        "abin [clk rst_src cmp] [clk_d rst_d cmp_d] bridge_in",
+    ]
 
 
 # Trapezoidal integration takes a long clocked run a third faster than gear and

@@ -1,7 +1,8 @@
 """Start-up bench: the controller's trim search on the sampling front end with an input held through reset."""
 
-from benches.adc import FIRST_EDGE, FIRST_TRIM_STROBE, GAIN_POINTS, RESET_RELEASE, edge, gain_deck, top_plate_gain
-from benches.runner import TRAPEZOIDAL, header_lines, link_cosim, run_folder, run_ngspice, setting
+from benches.adc import FIRST_TRIM_STROBE, GAIN_POINTS, edge, gain_deck, top_plate_gain
+from benches.runner import (FIRST_EDGE, ROOT, TRAPEZOIDAL, clock_lines, cosim_lines, header_lines, link_cosim,
+                            reset_line, run_folder, run_ngspice, setting)
 from benches.trim import INPUT_UNIT, INPUT_ZERO
 from measure.adc import plate_difference
 from measure.startup import startup_figures
@@ -24,7 +25,6 @@ DAC_SIDE = " ".join(["vref"] * 8 + ["0"] * 8 + ["vref"])
 
 
 def deck(vdd, held, cosim):
-    period = CLOCK_PERIOD
     bits = " + ".join(f"{2 ** (14 - index)}*v({name})" for index, name in enumerate(CODE_LINES))
     digital = " ".join(f"{name}_d" for name in SEQUENCER_LINES)
     code_digital = " ".join(f"{name}_d" for name in CODE_LINES)
@@ -33,6 +33,7 @@ def deck(vdd, held, cosim):
     lines = [
         f"* Flensar start-up with {held * 1e3:.1f} mV held through reset",
         *header_lines(),
+        f'.include "{ROOT / "spice" / "sar_adc_core.spice"}"',
         TRAPEZOIDAL,
         "",
         "* SUPPLIES",
@@ -42,9 +43,8 @@ def deck(vdd, held, cosim):
         "rvref vref_src vref 20",
         "",
         "* CLOCK AND RESET",
-        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
-        "xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
-        f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 0.1e-9:.6g} {{vdd}})",
+        *clock_lines(),
+        reset_line(),
         "",
         "* INPUT",
         "* The held level gives way to the sequencer's code as the phase lines leave",
@@ -57,36 +57,16 @@ def deck(vdd, held, cosim):
         "rinn vinn_src vinn 50",
         "",
         "* FRONT END",
-        "* sar_adc_core as it is wired, less its DAC drivers and their buffers. With the",
-        "* DAC lines idle they only hold the bottom plates at vref and ground, and their",
-        "* 480 transistors made this run seven times longer (487 s against 68 s).",
-        "xsp vinp top_p sample vdd 0 bootstrap_switch",
-        "xsn vinn top_n sample vdd 0 bootstrap_switch",
-        "xshort top_p top_n short vdd 0 short_switch",
+        "* sar_adc_core less its DAC drivers and their buffers. With the DAC lines idle",
+        "* they only hold the bottom plates at vref and ground, and their 480",
+        "* transistors made this run seven times longer (487 s against 68 s).",
+        "xfront vinp vinn vref clk sample_en cmp_en short_en trim_sign trim_mag3 trim_mag2 trim_mag1",
+        "+ trim_mag0 trim_half top_p top_n cmp vdd vddd 0 sar_front_end",
         f"xcdp top_p vref 0 {DAC_SIDE} cdac",
         f"xcdn top_n vref 0 {DAC_SIDE} cdac",
-        "cvref_pin vref 0 150f",
-        "xdecap vref 0 vref_decap",
-        "xbse sample_en 0 0 vddd vddd sample_en_b sky130_fd_sc_hd__buf_2",
-        "xbce cmp_en 0 0 vddd vddd cmp_en_b sky130_fd_sc_hd__buf_2",
-        "xbsh short_en 0 0 vddd vddd short_en_b sky130_fd_sc_hd__buf_2",
-        "xclk clk sample_en_b cmp_en_b short_en_b sample strobe short vdd 0 clock_gen",
-        "xbts trim_sign 0 0 vddd vddd trim_sign_b sky130_fd_sc_hd__buf_1",
-        "xbt3 trim_mag3 0 0 vddd vddd trim_mag3_b sky130_fd_sc_hd__buf_1",
-        "xbt2 trim_mag2 0 0 vddd vddd trim_mag2_b sky130_fd_sc_hd__buf_1",
-        "xbt1 trim_mag1 0 0 vddd vddd trim_mag1_b sky130_fd_sc_hd__buf_1",
-        "xbt0 trim_mag0 0 0 vddd vddd trim_mag0_b sky130_fd_sc_hd__buf_1",
-        "xbth trim_half 0 0 vddd vddd trim_half_b sky130_fd_sc_hd__buf_1",
-        "xcmp top_p top_n strobe trim_sign_b trim_mag3_b trim_mag2_b trim_mag1_b trim_mag0_b trim_half_b",
-        "+ outp outn vdd 0 comparator",
-        "xbop outp 0 0 vddd vddd cmp sky130_fd_sc_hd__buf_2",
-        "xbon outn 0 0 vddd vddd outn_load sky130_fd_sc_hd__buf_2",
         "",
         "* CONTROLLER AND BISECTION SEQUENCER",
-        f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=100p t_fall=100p",
-        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{cosim}"] delay=0.4n',
-        "abin [clk rst_src cmp] [clk_d rst_d cmp_d] bridge_in",
+        *cosim_lines(vdd, "sequencer", cosim),
         f"aseq [clk_d rst_d cmp_d] [{digital} {code_digital}] sequencer",
         f"aout [{digital}] [{' '.join(SEQUENCER_LINES)}] bridge_out",
         f"acode [{code_digital}] [{' '.join(CODE_LINES)}] bridge_out",

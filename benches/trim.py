@@ -1,6 +1,7 @@
 """Start-up trim bench: the controller's search on the comparator, then its offset before and after trim."""
 
-from benches.runner import TRAPEZOIDAL, header_lines, link_cosim, run_folder, run_ngspice, setting
+from benches.runner import (FIRST_EDGE, TRAPEZOIDAL, clock_lines, cosim_lines, header_lines, link_cosim, reset_line,
+                            run_folder, run_ngspice, setting)
 from measure.trim import NAMES, phase_thresholds, trim_figures
 from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
@@ -25,18 +26,12 @@ def deck(vdd, cosim):
         "vvddd vddd 0 {vdd}",
         "",
         "* clock through a kit buffer, reset released between edges",
-        f"vclk clk_src 0 pulse(0 {{vdd}} 5n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
-        "xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
-        "vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd})",
+        *clock_lines(),
+        reset_line(),
         "",
         "* controller and bisection sequencer through d_cosim",
-        "abin [clk rst_src cmp] [clk_d rst_d cmp_d] bridge_in",
+        *cosim_lines(vdd, "sequencer", cosim),
         f"aseq [clk_d rst_d cmp_d] [sample_en_d short_en_d cmp_en_d sign_d mag3_d mag2_d mag1_d mag0_d half_d ph1_d ph0_d {' '.join(f'c{i}_d' for i in range(14, -1, -1))}] sequencer",
-        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{cosim}"] delay=0.4n',
-        "* One threshold at vdd/2: a band between two thresholds reaches Icarus as x,",
-        "* and 0 to x to 1 counts as two rising clock edges.",
-        f".model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=100p t_fall=100p",
         "aout [cmp_en_d sign_d mag3_d mag2_d mag1_d mag0_d half_d ph1_d ph0_d] "
         "[cmp_en_l sign_l mag3_l mag2_l mag1_l mag0_l half_l ph1 ph0] bridge_out",
         f"acode [{' '.join(f'c{i}_d' for i in range(14, -1, -1))}] [{code_nodes}] bridge_out",
@@ -66,7 +61,7 @@ def deck(vdd, cosim):
         "",
         ".control",
         "save v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
-        f"tran 1n {5e-9 + (CYCLES - 0.5) * period:.6g}",
+        f"tran 1n {FIRST_EDGE + (CYCLES - 0.5) * period:.6g}",
         "wrdata trim.dat v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
         ".endc",
         ".end",

@@ -1,6 +1,6 @@
 """Reference bench: vref's share of the plate difference 5 ns after the bit-8 step."""
 
-from benches.runner import ROOT, header_lines, run_folder, run_ngspice, setting
+from benches.runner import ROOT, header_lines, run_folder, run_ngspice
 from measure.vref import reference_share
 from measure.waveform import guarded, load_wrdata, print_figures
 

@@ -153,7 +153,7 @@ results, with the comparator extracted from its layout and every other block on 
      - Doubling the switch without its boost capacitor boosts to 0.86 vdd, about 67 ohm and 0.51 ns
        at vin = 1.5 V.
      - Minor
-     - The boost capacitor scales with the gate load, to about 1.05 pF.
+     - The boost capacitor scales with the gate load, to about 1.2 pF with the 32 um switch.
      - switches bench, row sampler_time_constant at 0.45 ns at every corner (runs now), and the
        crossings in doc/crossings.md.
    * - DR18

@@ -3,7 +3,6 @@
 import argparse
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # SKY130 GDS layer, datatype, fill colour, dither pattern

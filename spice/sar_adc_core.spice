@@ -74,24 +74,17 @@ xdb2 db2 b2 vref vss cdac_driver
 xdb1 db1 b1 vref vss cdac_driver
 .ends dac_side
 
-* CORE
-* Side p moves down on a one decision and side n moves up, so the common mode of
-* the top plates holds while the difference steps (split-half switching).
-.subckt sar_adc_core vinp vinn vref clk sample_en cmp_en short_en
-+ dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1 dac_hi0
-+ dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1 dac_lo0
-+ trim_sign trim_mag3 trim_mag2 trim_mag1 trim_mag0 trim_half cmp vdd vddd vss
+* FRONT END
+* Everything of one channel but the DAC drivers: sampling, trim short, the
+* reference pin, timing and the comparator with its trim lines. The top plates
+* are ports, so a bench can hang its own CDAC load on them.
+.subckt sar_front_end vinp vinn vref clk sample_en cmp_en short_en
++ trim_sign trim_mag3 trim_mag2 trim_mag1 trim_mag0 trim_half top_p top_n cmp vdd vddd vss
 
 * sampling and trim short
 xsp vinp top_p sample vdd vss bootstrap_switch
 xsn vinn top_n sample vdd vss bootstrap_switch
 xshort top_p top_n short vdd vss short_switch
-
-* split-half DAC
-xdp top_p vref dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1
-+ dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1 dac_hi0 vdd vss dac_side
-xdn top_n vref dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1
-+ dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1 dac_lo0 vdd vss dac_side
 
 * reference
 * The pin-to-array route is not drawn yet, so 150 fF stands in as a wire estimate.
@@ -117,4 +110,22 @@ xcmp top_p top_n strobe trim_sign_b trim_mag3_b trim_mag2_b trim_mag1_b trim_mag
 * decision to the controller, with an equal load on outn
 xbop outp vss vss vddd vddd cmp sky130_fd_sc_hd__buf_2
 xbon outn vss vss vddd vddd outn_load sky130_fd_sc_hd__buf_2
+.ends sar_front_end
+
+* CORE
+* Side p moves down on a one decision and side n moves up, so the common mode of
+* the top plates holds while the difference steps (split-half switching).
+.subckt sar_adc_core vinp vinn vref clk sample_en cmp_en short_en
++ dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1 dac_hi0
++ dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1 dac_lo0
++ trim_sign trim_mag3 trim_mag2 trim_mag1 trim_mag0 trim_half cmp vdd vddd vss
+
+xfront vinp vinn vref clk sample_en cmp_en short_en
++ trim_sign trim_mag3 trim_mag2 trim_mag1 trim_mag0 trim_half top_p top_n cmp vdd vddd vss sar_front_end
+
+* split-half DAC
+xdp top_p vref dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1
++ dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1 dac_hi0 vdd vss dac_side
+xdn top_n vref dac_lo8 dac_lo7 dac_lo6 dac_lo5 dac_lo4 dac_lo3 dac_lo2 dac_lo1
++ dac_hi8 dac_hi7 dac_hi6 dac_hi5 dac_hi4 dac_hi3 dac_hi2 dac_hi1 dac_lo0 vdd vss dac_side
 .ends sar_adc_core
