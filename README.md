@@ -30,11 +30,12 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
   corner and at the slow, hot, low-supply crossing. The short switch has at most 1.0 kOhm with
   both plates at vcm. The reference is decoupled by 30 pF, which the bench's 20 ohm source
   recharges so that vref's share of the plate difference is under 0.02 LSB 5 ns after the bit-8
-  step.
+  step. The figures are in Results, from the schematic.
 - The comparator with its trim array is drawn by layout/comparator.tcl in Magic from the kit's
   device generators: a cross-coupled input quad, every other stage mirrored about one axis,
-  dummies at the ends of each row and a guard ring round each row. Its drawn wiring (about 30 fF
-  on each first-stage node) replaces the MIM loads that the schematic first had. Every comparator
+  dummies at the ends of each row and a guard ring round each row. Its drawn wiring (29.9 fF on xp
+  and 29.1 fF on xn, extracted by `signoff run signoff/comparator.toml` on commit 47b673f)
+  replaces the MIM loads that the schematic first had. Every comparator
   row runs on its extracted netlist (capacitance only).
 
 ![Comparator layout](doc/comparator_layout.png)
@@ -86,9 +87,9 @@ from -90% to +90% of the measured full scale. The swapped-feedforward fault was 
 wrong_decisions and the layout fault by lvs.
 
 The whole CI run took 989 s of wall time on this machine, whose signoff used its 8 cores, and
-88 CPU-minutes in all (5284 s of user and system time). A last run on commit 1f465c2, which
-changed only README, doc/ and the text of a project-own pending row since, gave the same tables in
-820 s and 71 CPU-minutes. Each of the 60 trim runs took 37 to 62 s
+88 CPU-minutes in all (5284 s of user and system time). A last run on commit ee2a75c, after the
+benches' clock, reset and co-simulation lines were shared and the core's front end became its own
+subcircuit, gave the same tables in 769 s and 67 CPU-minutes. Each of the 60 trim runs took 37 to 62 s
 (median 49 s) with every core busy, and each whole-circuit run 5.8 to 6.3 minutes a corner, of
 which the top-plate gain deck took 1.2 minutes.
 
