@@ -1,12 +1,13 @@
 """Block parameters for the ADC model from transistor runs at one corner, and the model's runs."""
 
 import math
+import pathlib
 import subprocess
 
 import numpy as np
 
 from benches import trim
-from benches.runner import ROOT, BenchError, header_lines, link_cosim, run_ngspice
+from benches.runner import ROOT, BenchError, header_lines, link_cosim, run_ngspice, setting
 from measure import decision, noise
 from measure.trim import NAMES as TRIM_NAMES, phase_thresholds, trim_figures
 from measure.waveform import load_wrdata
@@ -27,11 +28,15 @@ def subfolder(folder, name):
 
 
 # PLAIN DECKS
-def plain_deck(name, parameters=None):
-    """A bench deck of benches/ with this corner's header and cells in front of its body."""
+def plain_deck(name, parameters=None, header=None):
+    """A bench deck of benches/ with this corner's header (or the one given) and cells in front
+    of its body."""
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     extra = [f".param {key}={value}" for key, value in (parameters or {}).items()]
-    return "\n".join([f"* Flensar model bench: {name} deck", *header_lines(), *extra, body])
+    front = header_lines()
+    if header is not None:
+        front[0] = f'.include "{header}"'
+    return "\n".join([f"* Flensar model bench: {name} deck", *front, *extra, body])
 
 
 def comparator_noise(folder):
@@ -41,10 +46,32 @@ def comparator_noise(folder):
     return noise.analyse(str(work))["input_noise_mv"]
 
 
+def nominal_header(work):
+    """This corner's header with the devices' mismatch switched off, as a file in work.
+
+    The decision deck holds the comparator at trim code zero. A mismatch sample's comparator
+    is drawn again in every deck, so its offset there is not the one that its trim run found
+    and corrected, and at up to about 17 mV it outweighs the 2.3 mV input. The decision time
+    and regeneration constant are therefore taken from the nominal devices at the corner; the
+    sample's offset reaches the model from its own trim run.
+    """
+    header = pathlib.Path(setting("header", str))
+    lines = header.read_text().splitlines()
+    switch = [i for i, line in enumerate(lines) if line.replace(" ", "").lower().startswith(".parammc_mm_switch=")]
+    if len(switch) != 1:
+        raise BenchError(f"{header}: expected one MC_MM_SWITCH line, found {len(switch)}")
+    lines[switch[0]] = ".param MC_MM_SWITCH=0"
+    path = work / "nominal_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def decision_times(folder):
-    """Decision time at 2.3 mV and the regeneration time constant from the 300 mV time, in ns."""
+    """Decision time at 2.3 mV and the regeneration time constant from the 300 mV time, in ns,
+    on the corner's nominal devices (nominal_header)."""
     work = subfolder(folder, "decision")
-    run_ngspice(work, plain_deck("model_decision", {"input_mv": DECISION_INPUT_MV}), "decision", minutes=10)
+    deck = plain_deck("model_decision", {"input_mv": DECISION_INPUT_MV}, header=nominal_header(work))
+    run_ngspice(work, deck, "decision", minutes=10)
     figures = decision.analyse(*load_wrdata(work / "decision.txt", decision.NAMES[:5]))
     if figures["wrong_decisions"]:
         raise BenchError(f"{figures['wrong_decisions']:g} wrong decisions in the decision deck")

@@ -300,7 +300,42 @@ with one thread each, while the machine also ran three model benches for part of
 cost stays unexplained beyond this machine's speed, and the CI aims of 30 minutes and 150
 CPU-minutes are missed (README).
 
+Two more attempts, on the run folders of `signoff sim signoff/flensar.toml trim --corner fast_hot`
+(commit bc8531b's deck, unchanged since), with ngspice started by hand in copies of the folders:
+
+- Where the time goes. Alone on the machine a nominal trim run took 66 s and a mismatch sample 78
+  to 95 s; eight samples at once took 143 s each, so about half of a CI trim run's 177 to 281 s is
+  other runs sharing the machine's caches and memory, not work. ngspice's `rusage all` on sample 1:
+  20,741 time points of which 5,069 rejected, 72,570 Newton iterations, 64 of its 88 s in device
+  evaluation and 11 s in factoring. The d_cosim devices make ngspice lower the truncation-error
+  tolerance trtol from 7 to 1 for the whole circuit.
+- A looser truncation-error tolerance (`set xtrtol=7`, and 3). With 7 the run took 53 s in place
+  of 106 s, but the measured pre-trim threshold moved from 15.14 to 15.50 mV and the trimmed one
+  from -0.66 to -0.26 mV; with 3 it took 76 s and they moved by 0.12 mV. Against a trim step of
+  2.4 mV and a residual bound with 0.1 mV to spare that is not kept. reltol 1e-5 in place of 1e-4
+  gave the same thresholds to 10 uV in the same time, so Newton's tolerance is not where the cost
+  is. ngspice's KLU solver would cut the factoring time only, and this ngspice build has none
+  (`.option klu` still reports SPARSE 1.3).
+
+The cost is the number of time points that a 10 uV threshold search needs at trtol 1, over the 60
+mismatch runs that trim_range asks for at three corners, on a machine slower than the earlier one.
+The ci_cost row stays open with these three attempts.
+
 A first try at one thread wrote a .spiceinit into each run folder, which ngspice reads in place of
 signoff's own start-up file. That dropped the kit's HSPICE compatibility mode (ngbehavior=hsa),
 so the kit binned the new 6 um Mbot by its whole width, and the gain deck stopped at fast_hot with
 a negative mobility.
+
+## Model bench's decision deck wrong on mismatch samples
+
+In `make sndr-mismatch` at fast_hot (commit 7df519a), samples 2, 3 and 6 stopped with "1 wrong
+decisions in the decision deck". That deck holds the comparator at trim code zero and strobes it at
++-2.3 mV. signoff draws a sample's devices again in every deck, so the comparator there is not the
+one whose offset the sample's trim run found and corrected (sample 1's trim run found 15.14 mV
+before trim, while its decision deck decided right at 2.3 mV), and an offset of a few mV leaves
+the output where it was at both small inputs. The nominal run never met it, having no mismatch.
+Fix: the model bench takes the decision time and the regeneration constant from the corner's
+nominal devices (its decision deck includes the corner's header with MC_MM_SWITCH set to 0, see
+benches/parameters.py, nominal_header), and the sample's offset and trim step still come from its
+own trim run. The CI runs, which have no mismatch, run the same deck as before; sample 2's deck
+then gave 1.07 ns.
