@@ -57,7 +57,10 @@ def write(runs, failed, corners, samples, commit, minutes, stopped=False):
     passing = sum(1 for figures in runs.values() if figures["sndr_db"] >= THRESHOLD_DB)
     verdict = "met" if passing >= REQUIRED and not failed else "not met"
     if stopped:
-        failed = {sample: "stopped before it finished" for sample in failed}
+        # A run that the stop cut short printed nothing of its own; one that printed its error
+        # had failed before the stop and is reported as failed.
+        failed = {sample: f"failed: {reason}" if reason.startswith("model:") else "stopped before it finished"
+                  for sample, reason in failed.items()}
         verdict = "not complete" if passing < REQUIRED else verdict
     corner = ", ".join(sorted(corners)) or "no corner"
     lines = [
