@@ -122,8 +122,10 @@ results, with the comparator extracted from its layout and every other block on 
      - tests/test_cdac.py (unit size and counts, runs now); every row at the three corners on the
        larger array (runs now). The model bench takes its weights from AC runs of the cdac netlist
        with each sample's draw (runs now). ``make sndr-mismatch``, outside CI, runs it on 20
-       samples at fast_hot (doc/sndr_mismatch.md). It was stopped with three samples finished, at
-       60.25 to 60.32 dB (not complete, signoff/pending).
+       samples at fast_hot (doc/sndr_mismatch.md): on commit 8790df9 all 20 reached 57 dB, from
+       60.07 to 60.35 dB. The samples draw the combined model's 0.47% / sqrt(W L) a capacitor, not
+       the reference model's 2.8%, so this run does not test the larger draw that the unit was
+       sized for.
    * - DR12
      - A decap of ten times the array recovers more slowly through the bench's 20 ohm: with 80 pF
        the plate difference is 0.14 LSB off 5 ns after the bit-8 step.

@@ -118,17 +118,20 @@ Three records are kept outside CI, each with its failures. The top-plate check
 (`make top-plate`, doc/top_plate_check.md, commit 52d56c5) added 10 fF and 50 fF on top_p at tt:
 the gain predicts a move of the +90% code of 0.32 and 1.58 LSB, the transistors' code moved by 0
 and 1, and the model's by 0 and 1. SNDR over mismatch (`make sndr-mismatch`,
-doc/sndr_mismatch.md, commit 52d56c5) was stopped after 42 minutes for the session's time. Samples
-1, 4 and 5 finished at 60.27, 60.32 and 60.25 dB at fast_hot, against 57 dB in 19 of 20, and the
-other 17 have no figure (signoff/pending). The crossings (`make crossings`, doc/crossings.md) met every
+doc/sndr_mismatch.md, commit 8790df9) ran the model bench at fast_hot on 20 samples: all 20
+reached 57 dB (19 required), from 60.07 to 60.35 dB, in 30 minutes on 8 cores. Its first run, on
+commit 7df519a, stopped samples 2, 3 and 6 with wrong decisions in the model's decision deck,
+which held a freshly drawn, untrimmed comparator at trim code zero; the decision time now comes
+from the corner's nominal devices (doc/failures.md). The crossings (`make crossings`, doc/crossings.md) met every
 row at the five crossing corners on commit 637a09f, and the start-up over mismatch (`make startup`,
 doc/startup_mismatch.md, commit 5efc99a) found the same trim code at +90%, 0 and -90% of full scale
 in 20 of 20 slow_cold samples. Both ran before the bootstrap switch and the synchroniser of this
 release, and were not run again.
 
-Rows and items that are not met are listed with their reasons in `signoff/pending`:
-bootstrap_oxide_transients (Mgp's drain-source peak above 1.95 V) and trim_bench_cost (a trim run
-over 30 s), each after its recorded attempts, and sndr_over_mismatch, which is not complete.
+Rows and items that are not met are listed with their reasons in `signoff/pending`, each after
+its recorded attempts in doc/failures.md: bootstrap_oxide_transients (Mgp's drain-source peak
+above 1.95 V), trim_bench_cost (a trim run over 30 s) and ci_cost (the CI run over 30 minutes and
+150 CPU-minutes).
 
 ## Commands
 

@@ -157,14 +157,15 @@ full scale, with the block parameters of fast_hot.
 ![INL and DNL from a model ramp](plots/inl_dnl.png)
 
 INL and DNL come from a ramp of 32 steps an LSB through the model, noise off, with the block
-parameters of the finished mismatch sample of lowest SNDR, endpoint fit. The ramp step resolves
+parameters of the mismatch sample of lowest SNDR, endpoint fit. The ramp step resolves
 the edges to 1/32 LSB, which is most of what the plot shows. The benches load the kit's combined
 model, whose capacitor mismatch is 0.47% / sqrt(W L) a unit, so each weight is within a few
 hundredths of an LSB of its nominal value.
 
-The SNDR-over-mismatch run was stopped before it finished, for time, so the next two plots hold
-the samples that finished (doc/sndr_mismatch.md). A dotted line marks a sample that was started
-and stopped, and samples 12 to 20 were not started.
+The next two plots hold the 20 samples of the SNDR-over-mismatch run (doc/sndr_mismatch.md,
+commit 8790df9, fast_hot): every sample reached 57 dB, from 60.07 to 60.35 dB. The samples draw
+the combined model's capacitor mismatch, 0.47% / sqrt(W L); the reference model's 2.8% /
+sqrt(W L), from which the unit was sized, was not simulated.
 
 ![SNDR of the mismatch samples](plots/sndr_mismatch.png)
 
