@@ -74,8 +74,8 @@ results, with the comparator extracted from its layout and every other block on 
        comparator at fast_hot, where two -2.3 mV strobes decide wrongly, and not at +-300 mV
        (doc/failures.md). cdac_short_unit, the generator writing one unit too few in every half,
        is aimed at sndr through the weights that the model bench simulates from the cdac netlist
-       (runs now). On a patched copy the model bench gave 38.0 dB at tt (`signoff sim`, commit
-       01e4b41).
+       (runs now). In the CI run named in README.md it was caught at every corner, with sndr at
+       37.9 to 38.0 dB.
    * - DR6
      - A stretch row with its own ``at`` and a search replayed in every bisection step cost 4 to 8
        CPU-hours.
