@@ -33,10 +33,7 @@ def plain_deck(name, parameters=None, header=None):
     of its body."""
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     extra = [f".param {key}={value}" for key, value in (parameters or {}).items()]
-    front = header_lines()
-    if header is not None:
-        front[0] = f'.include "{header}"'
-    return "\n".join([f"* Flensar model bench: {name} deck", *front, *extra, body])
+    return "\n".join([f"* Flensar model bench: {name} deck", *header_lines(header), *extra, body])
 
 
 def comparator_noise(folder):

@@ -49,9 +49,10 @@ def link_cosim(folder, built):
     return name
 
 
-def header_lines():
-    """The corner's header and the cells under test, read from the files signoff wrote."""
-    header = pathlib.Path(setting("header", str))
+def header_lines(header=None):
+    """The corner's header (or the one given) and the cells under test, read from the files
+    signoff wrote."""
+    header = pathlib.Path(header or setting("header", str))
     netlist = pathlib.Path(setting("netlist", str))
     for path in (header, netlist):
         if not path.is_file():

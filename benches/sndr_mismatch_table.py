@@ -53,14 +53,20 @@ def read_runs(spec):
     return runs, failed, corners
 
 
+def missing_reason(reason, stopped):
+    """Why a sample has no figure. In a stopped run, a run that the stop cut short printed no
+    error of its own; one that printed its bench's error had failed before the stop."""
+    if reason is None:
+        return "not run"
+    if stopped and not reason.startswith("model:"):
+        return "stopped before it finished"
+    return f"failed: {reason}"
+
+
 def write(runs, failed, corners, samples, commit, minutes, stopped=False):
     passing = sum(1 for figures in runs.values() if figures["sndr_db"] >= THRESHOLD_DB)
     verdict = "met" if passing >= REQUIRED and not failed else "not met"
     if stopped:
-        # A run that the stop cut short printed nothing of its own; one that printed its error
-        # had failed before the stop and is reported as failed.
-        failed = {sample: f"failed: {reason}" if reason.startswith("model:") else "stopped before it finished"
-                  for sample, reason in failed.items()}
         verdict = "not complete" if passing < REQUIRED else verdict
     corner = ", ".join(sorted(corners)) or "no corner"
     lines = [
@@ -86,8 +92,7 @@ def write(runs, failed, corners, samples, commit, minutes, stopped=False):
             lines.append(f"| {sample} | {f['sndr_db']:.2f}{mark} | {f['sfdr_db']:.1f} | {f['offset_mv']:+.2f} | "
                          f"{f['trim_step_mv']:.2f} | {f['noise_mv']:.3f} | {f['gain']:.4f} |")
         else:
-            reason = "not run" if sample not in failed else failed[sample] if stopped else f"failed: {failed[sample]}"
-            lines.append(f"| {sample} | {reason} | | | | | |")
+            lines.append(f"| {sample} | {missing_reason(failed.get(sample), stopped)} | | | | | |")
     if runs:
         values = sorted(f["sndr_db"] for f in runs.values())
         lines += ["", f"Lowest {values[0]:.2f} dB, median {values[len(values) // 2]:.2f} dB, "
