@@ -89,28 +89,30 @@ From the CI run of commit 2eead0b. Min, typical and max are taken over the corne
 
 <!-- END ROWS -->
 
-The model bench gave 60.50 dB at tt, 60.74 dB at slow_cold and 60.23 dB at fast_hot, and every
-row was met. The same run found the eight raw codes 51, 183, 315, 446, 578, 709, 841 and 973 at
-tt, with the model's within 1 LSB at every corner, the controller's outputs at 1.48 ns after the
-clock pin in the routed netlist (flow bench, worst_output_delay_ns), which the adc bench uses,
-and the sampler's SNDR from 85.7 dB (slow_cold) to 90.1 dB (fast_hot). The flow placed 381 cells
-on 6,314 um2. The faults check caught all three faults: feedforward_swapped (2 wrong decisions at
-fast_hot), trim_wrong_polarity (248 failed checks of controller_bench) and cdac_short_unit (sndr
-37.9 to 38.0 dB at the three corners).
+The model bench gave an SNDR (model) of 60.50 dB at tt, 60.74 dB at slow_cold and 60.23 dB at
+fast_hot, and every row was met. The same run found the eight raw codes 51, 183, 315, 446, 578,
+709, 841 and 973 at tt (comparator extracted, rest schematic), with the model's within 1 LSB at
+every corner, the controller's outputs at 1.48 ns after the clock pin in the routed netlist (flow
+bench, worst_output_delay_ns), which the adc bench uses, and the sampler's SNDR (schematic) from
+85.7 dB (slow_cold) to 90.1 dB (fast_hot). The flow placed 381 cells on 6,314 um2. The faults
+check caught all three faults: feedforward_swapped (2 wrong decisions at fast_hot, comparator
+extracted), trim_wrong_polarity (248 failed checks of controller_bench, RTL and model) and
+cdac_short_unit (sndr of the model 37.9 to 38.0 dB at the three corners).
 
 The CI run took 3449 s of wall time on this machine's 8 cores, alone on the machine, and 323
 CPU-minutes in all (user and system time of .ci/run and everything it started), against the aims
-of 30 minutes and 150 CPU-minutes, which it misses (signoff/pending, ci_cost). Its 60 trim runs,
-20 samples at each of three corners for trim_range, took 131 to 185 s each, about 150
+of 30 minutes and 150 CPU-minutes, which it misses (signoff/pending, ci_cost). Its 60 trim runs
+(comparator extracted, clock_gen schematic), 20 samples at each of three corners for trim_range,
+took 131 to 185 s each, about 150
 CPU-minutes together; an earlier machine took 37 to 62 s a run with the same deck. The attempts
 to bring the cost down are in doc/failures.md (CI four times its earlier cost).
 
 Four records are kept outside CI, each with its failures. The top-plate check
 (`make top-plate`, doc/top_plate_check.md, commit 52d56c5) added 10 fF and 50 fF on top_p at tt:
-the gain predicts a move of the +90% code of 0.32 and 1.58 LSB, the transistors' code moved by 0
-and 1, and the model's by 0 and 1. SNDR over mismatch (`make sndr-mismatch`,
-doc/sndr_mismatch.md, commit 8790df9) ran the model bench at fast_hot on 20 samples: all 20
-reached 57 dB (19 required), from 60.07 to 60.35 dB, in 30 minutes on 8 cores. Its first run, on
+the gain predicts a move of the +90% code of 0.32 and 1.58 LSB, the transistors' code
+(comparator extracted, rest schematic) moved by 0 and 1, and the model's by 0 and 1. SNDR over mismatch (`make sndr-mismatch`,
+doc/sndr_mismatch.md, commit 8790df9) ran the model bench at fast_hot on 20 samples: the model's SNDR, from
+comparator extracted and rest schematic, reached 57 dB in all 20 (19 required), from 60.07 to 60.35 dB, in 30 minutes on 8 cores. Its first run, on
 commit 7df519a, stopped samples 2, 3 and 6 with wrong decisions in the model's decision deck,
 which held a freshly drawn, untrimmed comparator at trim code zero; the decision time now comes
 from the corner's nominal devices (doc/failures.md). The crossings (`make crossings`, doc/crossings.md) met every

@@ -114,7 +114,7 @@ the trim runs and of CI) are in signoff/pending.
 ## Figures of merit and area
 
 The figures of merit take the model's SNDR at tt (60.50 dB, 9.76 effective bits) and the
-analog power at tt (117.6 uW, transistors, reference charge included), both from the CI run of
+analog power at tt (117.6 uW, comparator extracted and rest schematic, reference charge included), both from the CI run of
 commit 2eead0b, at 5 MS/s.
 
 | Figure of merit | Analog blocks | With the controller's estimate |
@@ -122,8 +122,9 @@ commit 2eead0b, at 5 MS/s.
 | Walden, P / (2^ENOB fs) | 27.2 fJ per step | 69.3 fJ per step |
 | Schreier, SNDR + 10 log10(fs / 2P) | 163.8 dB | 159.7 dB |
 
-The controller's power is the flow's own report_power at its slow corner (182 uW, vectorless
-activity, `make flow` on the same commit), so the right-hand column is an estimate.
+The controller's power is the flow's own report_power on the routed controller at its slow
+corner (182 uW, vectorless activity, in the flow that the CI run of commit 2eead0b built; 275 uW
+at its fast corner), so the right-hand column is an estimate.
 
 The channel's area is an estimate, because only the comparator and the controller are laid out.
 The CDAC side is taken as the generator's 85 um by 85 um array, the vref decoupling from its gate
@@ -163,7 +164,8 @@ model, whose capacitor mismatch is 0.47% / sqrt(W L) a unit, so each weight is w
 hundredths of an LSB of its nominal value.
 
 The next two plots hold the 20 samples of the SNDR-over-mismatch run (doc/sndr_mismatch.md,
-commit 8790df9, fast_hot): every sample reached 57 dB, from 60.07 to 60.35 dB. The samples draw
+commit 8790df9, fast_hot): the model's SNDR, with parameters from the comparator extracted and
+every other block's schematic, reached 57 dB in every sample, from 60.07 to 60.35 dB. The samples draw
 the combined model's capacitor mismatch, 0.47% / sqrt(W L); the reference model's 2.8% /
 sqrt(W L), from which the unit was sized, was not simulated.
 
@@ -171,7 +173,8 @@ sqrt(W L), from which the unit was sized, was not simulated.
 
 ![Residual offset after trim of the mismatch samples](plots/trim_residuals.png)
 
-The trim residuals are the transistors' own, from the trim run that feeds each sample's model.
+The trim residuals are the transistors' own (comparator extracted, clock_gen schematic), from the
+trim run that feeds each sample's model in the same run.
 
 ![Comparator layout](comparator_layout.png)
 

@@ -301,7 +301,8 @@ cost stays unexplained beyond this machine's speed, and the CI aims of 30 minute
 CPU-minutes are missed (README).
 
 Two more attempts, on the run folders of `signoff sim signoff/flensar.toml trim --corner fast_hot`
-(commit bc8531b's deck, unchanged since), with ngspice started by hand in copies of the folders:
+(commit bc8531b's deck, unchanged since; comparator extracted, clock_gen schematic), with
+ngspice started by hand in copies of the folders:
 
 - Where the time goes. Alone on the machine a nominal trim run took 66 s and a mismatch sample 78
   to 95 s; eight samples at once took 143 s each, so about half of a CI trim run's 177 to 281 s is
@@ -338,5 +339,6 @@ the output where it was at both small inputs. The nominal run never met it, havi
 Fix: the model bench takes the decision time and the regeneration constant from the corner's
 nominal devices (its decision deck includes the corner's header with MC_MM_SWITCH set to 0, see
 benches/parameters.py, nominal_header), and the sample's offset and trim step still come from its
-own trim run. The CI runs, which have no mismatch, run the same deck as before; sample 2's deck
-then gave 1.07 ns.
+own trim run. The CI runs, which have no mismatch, run the same deck as before. Sample 2's
+decision deck, run again by hand on that sample's folder with the fix (comparator extracted), gave
+1.07 ns.
