@@ -161,8 +161,11 @@ machine, which runs its own DRC, LVS and extraction. `signoff run signoff/flensa
 every row of the specification at the tt, slow_cold and fast_hot corners,
 `signoff run signoff/comparator.toml` judges the drawn comparator (DRC, LVS, extraction and its
 decision row) and `signoff run signoff/crossing.toml` holds the sampling switch at the slow, hot,
-low-supply crossing. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, which is the state of this release.
+low-supply crossing. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN would mean
+that everything that failed is on the pending list. In the CI run named in Results all three
+ended SIGNOFF PASS, and the items that stay open (the bootstrap switch's oxide transients, the
+trim runs' and the CI run's cost) are the project's own rows in signoff/pending, which signoff
+does not judge.
 
 ## Interface
 
