@@ -188,11 +188,13 @@ results, with the comparator extracted from its layout and every other block on 
        the 1.95 V to which the kit documents its 1.8 V devices.
      - Serious
      - Mbot now turns on and off with sample_d, so it holds the bottom plate while bt shares its
-       charge with g, and is 6 um wide. Mgp is 8 um wide. Every device but Mgp is then within
-       1.95 V at tt. Mgp's peak stays above it, because a slower gate pull-down would make the
-       turn-off depend on the input (doc/failures.md).
-     - sampler bench, which prints every device's worst voltages at every corner (runs now). Mgp peaks at 2.19 to 2.31 V over the three corners.
-       Mgp is listed in signoff/pending as bootstrap_oxide_transients.
+       charge with g, and is 6 um wide. Mgp is 8 um wide. In a four-sample deck every device but
+       Mgp was then within 1.95 V at tt. Mgp's peak stays above it, because a slower gate
+       pull-down would make the turn-off depend on the input (doc/failures.md).
+     - sampler bench, which prints every device's worst voltages at every corner (runs now). In
+       its 33 samples Mgp peaks at 2.19 to 2.31 V over the three corners, Mbot's gate-source at
+       1.953 V at tt, and nine devices at 2.00 to 2.14 V at fast_hot, whose supply is 1.98 V.
+       These are listed in signoff/pending as bootstrap_oxide_transients.
    * - S1
      - The SNDR row takes nothing from the bootstrapped switch, and the adc bench applies only DC.
        A sampler giving 50 dB at slow_cold would leave the true SNDR near 49.5 dB while the model

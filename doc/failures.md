@@ -275,7 +275,10 @@ attempts, each in a four-sample copy of the deck at tt:
 
 Attempt 4 was kept. The sampler bench at tt then gave 89.5 dB with 2.28 V on Mgp (`signoff sim`
 of the sampler bench). A slower pull-down would trade the peak on Mgp for an input-dependent
-turn-off, so Mgp stays listed as unmet.
+turn-off, so Mgp stays listed as unmet. The whole bench, 33 samples in the CI run of commit
+2eead0b (schematic), also found Mbot's gate-source at 1.953 V at tt, 3 mV over, which the
+four-sample deck of attempt 3 had not reached; it is listed with Mgp in signoff/pending. The
+cause was not looked into further in this release.
 
 ## Model agreement missed at fast_hot by a trim rounding tie
 
