@@ -323,8 +323,9 @@ ngspice started by hand in copies of the folders:
 
 The cost is the number of time points that a 10 uV threshold search needs at trtol 1, over the 60
 mismatch runs that trim_range asks for at three corners, on a machine slower than the earlier one.
-The ci_cost row stays open with these three attempts. The CI run of commit 2eead0b, alone on the
-machine, took 3449 s and 323 CPU-minutes, with trim runs of 131 to 185 s.
+The ci_cost row stays open with these three attempts. The CI runs of commits 2eead0b and
+fb974ff, each alone on the machine, took 3449 s and 323 CPU-minutes, and 3266 s and 301
+CPU-minutes, with trim runs of 131 to 185 s and 127 to 163 s.
 
 A first try at one thread wrote a .spiceinit into each run folder, which ngspice reads in place of
 signoff's own start-up file. That dropped the kit's HSPICE compatibility mode (ngbehavior=hsa),
