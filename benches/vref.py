@@ -1,7 +1,7 @@
 """Reference bench: vref's share of the plate difference 5 ns after the bit-8 step."""
 
 from benches.runner import ROOT, header_lines, run_folder, run_ngspice
-from measure.vref import reference_share
+from measure.vref import difference_share, reference_share, units_on_vref
 from measure.waveform import guarded, load_wrdata, print_figures
 
 SAMPLE_OPEN = 20e-9
@@ -9,11 +9,20 @@ STEP = 30e-9
 READ_AFTER = 5e-9
 STOP = 90e-9
 LSB = 2.4 / 1024
-SWITCHED_SHARE = 128 / 512    # side n's ground half of bit 8 rises to vref
+
+# DAC state after the step: side p's vref half of bit 8 falls, side n's ground half rises
+STATE_P = {"down": (8,)}
+STATE_N = {"up": (8,)}
+
+
+def dac_lines(side, state):
+    """A dac_side instance whose down and up lines step with the bench's step source."""
+    down = ["step" if bit in state.get("down", ()) else "vss" for bit in range(8, 0, -1)]
+    up = ["step" if bit in state.get("up", ()) else "vss" for bit in range(8, 0, -1)]
+    return f"xd{side} top_{side} vref {' '.join(down)} {' '.join(up)} vss vdd 0 dac_side"
 
 
 def deck():
-    idle_down = " ".join(["vss"] * 7)
     return "\n".join([
         "* Flensar reference bench: bit-8 step on both CDAC sides",
         *header_lines(),
@@ -35,8 +44,8 @@ def deck():
         "",
         "* BIT 8",
         f"vstep step 0 pwl(0 0 {STEP:.6g} 0 {STEP + 100e-12:.6g} {{vdd}})",
-        f"xdp top_p vref step {idle_down} vss {idle_down} vss vdd 0 dac_side",
-        f"xdn top_n vref vss {idle_down} step {idle_down} vss vdd 0 dac_side",
+        dac_lines("p", STATE_P),
+        dac_lines("n", STATE_N),
         "vvss vss 0 0",
         "",
         ".control",
@@ -52,9 +61,10 @@ def main():
     folder = run_folder()
     run_ngspice(folder, deck(), "vref", minutes=10)
     time, waves = load_wrdata(folder / "vref.dat", ["top_p", "top_n", "vref"])
-    error, droop = reference_share(time, waves["vref"], STEP, READ_AFTER, STOP, SWITCHED_SHARE, LSB)
+    share = difference_share(units_on_vref(**STATE_P), units_on_vref(**STATE_N))
+    error, droop = reference_share(time, waves["vref"], STEP, READ_AFTER, STOP, share, LSB)
     print_figures({"vref_share_lsb": error, "vref_droop_mv": droop * 1e3,
-                   "plate_step_v": float(waves["top_p"][-1] - waves["top_n"][-1])})
+                   "vref_difference_share": share, "plate_step_v": float(waves["top_p"][-1] - waves["top_n"][-1])})
 
 
 if __name__ == "__main__":

@@ -346,3 +346,7 @@ benches/parameters.py, nominal_header), and the sample's offset and trim step st
 own trim run. The CI runs, which have no mismatch, run the same deck as before. Sample 2's
 decision deck, run again by hand on that sample's folder with the fix (comparator extracted), gave
 1.07 ns.
+
+## vref share over its row at slow and cold
+
+The reference bench weighted vref's error by the units that rise on side n alone (128 of 512), but after the bit-8 step side p has 128 units on vref and side n 384, so a short vref moves the plate difference by half its error. With the share taken from the deck's DAC state, the 30 pF decap left 0.0255 LSB at slow_cold 5 ns after the step (`signoff sim signoff/flensar.toml vref --corner slow_cold`), over the 0.02 LSB row. The recovery is set by the bench's 20 ohm and the decap (about 0.73 ns at slow_cold), and the error left at a fixed instant, (Q/C) exp(-t/RC), falls as C falls below t/R. Four gate capacitors of 160 um by 4 um (21 pF) in place of six gave 0.0044 LSB at slow_cold, 0.0014 LSB at tt and 0.0008 LSB at fast_hot, with a droop of 25 to 32 mV that has recovered long before the strobe 8.3 ns after the step. The read instant was not moved.
