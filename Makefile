@@ -33,7 +33,7 @@ cdac: spice/gen_cdac.py
 	cmp build/cdac.spice spice/cdac.spice
 
 # CONTROLLER FOR D_COSIM
-cosim: build/cosim/sar_ctrl_cosim build/cosim/trim_sequencer
+cosim: build/cosim/sar_ctrl_cosim build/cosim/trim_sequencer build/cosim/trim_range_sequencer
 
 build/cosim/sar_ctrl_cosim: rtl/sar_ctrl_cosim.sv $(CONTROL)
 	@mkdir -p build/cosim
@@ -42,6 +42,12 @@ build/cosim/sar_ctrl_cosim: rtl/sar_ctrl_cosim.sv $(CONTROL)
 build/cosim/trim_sequencer: benches/trim_sequencer.sv $(CONTROL)
 	@mkdir -p build/cosim
 	$(IVERILOG) -g2012 -o $@ -s trim_sequencer_cosim $^
+
+# Where no residual row runs, the trim bench needs only the pre-trim and
+# full-code bisections, so this build starts in the first of them.
+build/cosim/trim_range_sequencer: benches/trim_sequencer.sv $(CONTROL)
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -Ptrim_sequencer_cosim.RANGE_ONLY=1 -o $@ -s trim_sequencer_cosim $^
 
 # CONTROLLER PLACE AND ROUTE
 # A full run starts from an empty build/flow and stamps its sources last, so a

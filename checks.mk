@@ -40,3 +40,14 @@ MODEL_RUN ?= build/signoff/flensar/spec/model/fast_hot
 
 datasheet-plots:
 	$(PYTHON) doc/plot_datasheet.py --model-run $(MODEL_RUN) --mismatch $(SNDR_MISMATCH_OUT)
+
+# The model on 20 seeds with CDAC weights drawn at the kit reference model's
+# 1.12% a unit, every other parameter from one model bench run at fast_hot
+# (WEIGHT_DRAW_RUN, for example a sign-off's). Needs matplotlib for the plot.
+WEIGHT_DRAW_RUN ?= build/signoff/flensar/spec/model/fast_hot
+.PHONY: sndr-weight-draw
+
+sndr-weight-draw:
+	@$(commit_name); \
+	$(PYTHON) -m benches.weight_draw $(WEIGHT_DRAW_RUN) doc/sndr_mismatch.md --commit "$$commit" \
+	    --plot doc/plots/inl_dnl_weight_draw.png

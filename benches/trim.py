@@ -1,8 +1,10 @@
 """Start-up trim bench: the controller's search on the comparator, then its offset before and after trim."""
 
+import os
+
 from benches.runner import (FIRST_EDGE, TRAPEZOIDAL, clock_lines, cosim_lines, header_lines, link_cosim, reset_line,
                             run_folder, run_ngspice, setting)
-from measure.trim import NAMES, phase_thresholds, trim_figures
+from measure.trim import NAMES, PHASES, RANGE_PHASES, phase_thresholds, trim_figures
 from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
 
 INPUT_UNIT = 10e-6          # volts per step of the sequencer's input code
@@ -14,8 +16,15 @@ INPUT_ZERO = 16384
 # residual near zero would meet it twice.
 CYCLES = 83
 
+# The residual rows (residual_offset, its stretch row and trim_residual_bound)
+# run at slow_cold alone, so elsewhere the bench skips the controller's search
+# and the trimmed bisection. That sequencer holds its first bisection from
+# reset, so phase 3 starts at edge 26 and phase 2's last decision is read there.
+RESIDUAL_CORNERS = ("slow_cold",)
+RANGE_CYCLES = 27
 
-def deck(vdd, cosim):
+
+def deck(vdd, cosim, cycles):
     period = CLOCK_PERIOD
     bits = " + ".join(f"{2 ** i}*v(code{i})" for i in range(15))
     code_nodes = " ".join(f"code{i}" for i in range(14, -1, -1))
@@ -63,7 +72,7 @@ def deck(vdd, cosim):
         "",
         ".control",
         "save v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
-        f"tran 1n {FIRST_EDGE + (CYCLES - 0.5) * period:.6g}",
+        f"tran 1n {FIRST_EDGE + (cycles - 0.5) * period:.6g}",
         "wrdata trim.dat v(clk) v(inp) v(inn) v(cmp) v(ph1) v(ph0) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)",
         ".endc",
         ".end",
@@ -75,13 +84,18 @@ def main():
     vdd = setting("vdd")
     limit, stretch = setting("residual_limit_mv"), setting("stretch_limit_mv")
     folder = run_folder()
-    cosim = link_cosim(folder, "build/cosim/trim_sequencer")
-    run_ngspice(folder, deck(vdd, cosim), "trim", minutes=20)
+    if os.environ.get("SIGNOFF_CORNER") in RESIDUAL_CORNERS:
+        sequencer, cycles, phases = "build/cosim/trim_sequencer", CYCLES, PHASES
+    else:
+        sequencer, cycles, phases = "build/cosim/trim_range_sequencer", RANGE_CYCLES, RANGE_PHASES
+    cosim = link_cosim(folder, sequencer)
+    run_ngspice(folder, deck(vdd, cosim, cycles), "trim", minutes=20)
     time, waves = load_wrdata(folder / "trim.dat", NAMES)
-    found, trim_code = phase_thresholds(time, waves, vdd, CYCLES)
+    found, trim_code = phase_thresholds(time, waves, vdd, cycles, phases)
 
-    figures = trim_figures(found, limit, stretch)
-    figures["trim_code"] = trim_code
+    figures = trim_figures(found, limit, stretch, phases=phases)
+    if phases == PHASES:
+        figures["trim_code"] = trim_code
     print_figures(figures)
 
 

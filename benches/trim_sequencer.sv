@@ -3,7 +3,8 @@
 
 module trim_sequencer #(
   parameter int STEPS = 12,              // bisection steps a phase, 40 uV apart
-  parameter int SPAN  = 8192             // half range, in input units of 10 uV
+  parameter int SPAN  = 8192,            // half range, in input units of 10 uV
+  parameter bit RANGE_ONLY = 1'b0        // pre-trim and full-code phases alone, from reset
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -42,7 +43,7 @@ module trim_sequencer #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        <= 2'd0;
+      phase        <= RANGE_ONLY ? 2'd1 : 2'd0;
       low          <= -16'(SPAN);
       high         <= 16'(SPAN);
       step         <= '0;
@@ -117,7 +118,9 @@ endmodule
 // D_COSIM WRAPPER
 // ngspice hands a d_cosim instance one input vector and one output vector,
 // and the first node of each XSPICE port list is the most significant bit.
-module trim_sequencer_cosim (
+module trim_sequencer_cosim #(
+  parameter bit RANGE_ONLY = 1'b0
+) (
   input  logic [2:0]  in_vec,            // clk, rst_n, cmp
   output logic [25:0] out_vec            // sample_en, short_en, cmp_en, trim_sign, trim_mag[3:0], trim_half, phase[1:0], input_code[14:0]
 );
@@ -127,7 +130,7 @@ module trim_sequencer_cosim (
   logic [1:0]  phase;
   logic [14:0] input_code;
 
-  trim_sequencer sequencer (
+  trim_sequencer #(.RANGE_ONLY(RANGE_ONLY)) sequencer (
     .clk(in_vec[2]), .rst_n(in_vec[1]), .cmp(in_vec[0]),
     .sample_en(sample_en), .short_en(short_en), .cmp_en(cmp_en), .trim_sign(trim_sign), .trim_mag(trim_mag), .trim_half(trim_half),
     .phase(phase), .input_code(input_code)

@@ -27,3 +27,35 @@ def threshold(inputs, decisions):
     if highest_zero >= lowest_one:
         raise MeasureError(f"inconsistent decisions: 0 at {highest_zero:g} but 1 at {lowest_one:g}")
     return 0.5 * (lowest_one + highest_zero), lowest_one - highest_zero
+
+
+def read_bisections(path, names, bracket):
+    """Thresholds in V from a deck's bisection lines, "threshold_NAME value low high".
+
+    Every name must appear once, and a bisection that ran into its starting
+    bracket (+-bracket V) found no threshold, so it raises.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path} cannot be read: {error}") from None
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 4 or not fields[0].startswith("threshold_"):
+            raise MeasureError(f"unreadable threshold line: {line.strip()!r}")
+        try:
+            value, low, high = (float(field) for field in fields[1:])
+        except ValueError:
+            raise MeasureError(f"unreadable threshold line: {line.strip()!r}") from None
+        name = fields[0][len("threshold_"):]
+        if name in found:
+            raise MeasureError(f"threshold {name} appears twice")
+        if not np.isfinite(value) or not low < high or not low <= value <= high:
+            raise MeasureError(f"bad bisection in {line.strip()!r}")
+        if max(abs(low), abs(high)) > bracket * (1 - 1e-3):
+            raise MeasureError(f"threshold {name} ran into the bisection bracket at {value:.4g} V")
+        found[name] = value
+    if set(found) != set(names):
+        raise MeasureError(f"thresholds {sorted(names)} are needed, found {sorted(found)}")
+    return found

@@ -8,13 +8,14 @@ from measure.waveform import CLOCK_PERIOD, MeasureError, crossings, sample
 
 NAMES = ["clk", "inp", "inn", "cmp", "ph1", "ph0", "sign", "mag3", "mag2", "mag1", "mag0"]
 PHASES = {1: "pretrim", 2: "full_code", 3: "trimmed"}
+RANGE_PHASES = {1: "pretrim", 2: "full_code"}     # where no residual row runs
 STROBE_DELAY = 0.45       # of a period after the rising edge: input settled, strobe still low
 HOLD_READ = 0.3e-9        # decision read this long before the capture edge
 HALF_STEP_ALLOWANCE_MV = 0.1   # a rounded code leaves at most half a step and this
 
 
-def phase_thresholds(time, waves, vdd, cycles, period=CLOCK_PERIOD, least=10):
-    """Threshold in volts of each bisection phase, and the 5-bit trim code at the end.
+def phase_thresholds(time, waves, vdd, cycles, phases=PHASES, period=CLOCK_PERIOD, least=10):
+    """Threshold in volts of each bisection phase asked for, and the 5-bit trim code at the end.
 
     A run of cycles clock periods must show all but two of its rising edges, and
     every phase at least least strobes.
@@ -28,7 +29,7 @@ def phase_thresholds(time, waves, vdd, cycles, period=CLOCK_PERIOD, least=10):
     phase = np.array(read_word(time, [waves["ph1"], waves["ph0"]], strobes, vdd, ["ph1", "ph0"]))
 
     found = {}
-    for number, name in PHASES.items():
+    for number, name in phases.items():
         chosen = np.nonzero(phase == number)[0]
         if chosen.size < least:
             raise MeasureError(f"phase {name} has only {chosen.size} cycles")
@@ -43,19 +44,22 @@ def phase_thresholds(time, waves, vdd, cycles, period=CLOCK_PERIOD, least=10):
     return found, code
 
 
-def trim_figures(found, limit_mv, stretch_mv, steps=15):
+def trim_figures(found, limit_mv, stretch_mv, steps=15, phases=PHASES):
     """Figures of one trim run from the thresholds of its phases, in volts.
+
+    Without the trimmed phase (phases=RANGE_PHASES) only the pre-trim offset,
+    the range and the step are given.
 
     The full code is applied in the direction that the pre-trim offset needs,
     so its shift counts only in that direction. The trim step is the shift of
     the full code over its steps. A rounded code leaves the residual within half
     a step and the allowance, and the half-step margin is what is left of that.
     """
-    missing = [name for name in PHASES.values() if name not in found]
+    missing = [name for name in phases.values() if name not in found]
     if missing:
         raise MeasureError(f"no threshold for {', '.join(missing)}")
     try:
-        values = {name: float(found[name]) for name in PHASES.values()}
+        values = {name: float(found[name]) for name in phases.values()}
         limit_mv, stretch_mv = float(limit_mv), float(stretch_mv)
     except (TypeError, ValueError) as error:
         raise MeasureError(f"a threshold or limit is not a number: {error}") from error
@@ -65,16 +69,20 @@ def trim_figures(found, limit_mv, stretch_mv, steps=15):
         raise MeasureError("residual limits must be positive")
 
     pretrim = values["pretrim"] * 1e3
-    residual = values["trimmed"] * 1e3
     needed = 1 if pretrim < 0 else -1
     shift = (values["full_code"] - values["pretrim"]) * 1e3 * needed
-    return {
-        "residual_within_limit": float(abs(residual) <= limit_mv),
-        "residual_within_stretch_limit": float(abs(residual) <= stretch_mv),
-        "residual_offset_mv": residual,
+    figures = {
         "pretrim_offset_mv": abs(pretrim),
         "pretrim_signed_offset_mv": pretrim,
         "range_margin_mv": shift - abs(pretrim),
         "trim_step_mv": shift / steps,
-        "half_step_margin_mv": shift / steps / 2 + HALF_STEP_ALLOWANCE_MV - abs(residual),
     }
+    if "trimmed" in phases.values():
+        residual = values["trimmed"] * 1e3
+        figures.update({
+            "residual_within_limit": float(abs(residual) <= limit_mv),
+            "residual_within_stretch_limit": float(abs(residual) <= stretch_mv),
+            "residual_offset_mv": residual,
+            "half_step_margin_mv": shift / steps / 2 + HALF_STEP_ALLOWANCE_MV - abs(residual),
+        })
+    return figures

@@ -2,14 +2,21 @@
 
 `timescale 1ns/1ps
 
-module tb_trim_sequencer;
+module tb_trim_sequencer #(
+    parameter bit RANGE_ONLY = 1'b0
+);
 
     localparam real PERIOD     = 1000.0 / 60.0;
     localparam real INPUT_UNIT = 10e-3;          // mV a step of input_code
     localparam int  ZERO_CODE  = 16384;
     localparam int  STEPS      = 14;
     localparam int  LAST_PHASE_STROBES = 20;
-    localparam int  FIRST_BISECTION = 41;        // the sequencer sees ready one edge after it rises
+    // The sequencer sees ready one edge after it rises. Without the search it
+    // holds its first bisection's middle from reset, so the strobe before the
+    // first edge after the release tests that middle once more.
+    localparam int  FIRST_BISECTION = RANGE_ONLY ? -2 : 41;
+    localparam int  FIRST_DECISIONS = RANGE_ONLY ? STEPS + 1 : STEPS;
+    localparam int  PHASES = RANGE_ONLY ? 2 : 3;
 
     // STIMULUS SETTINGS
     real offset_mv    = 7.337;   // comparator threshold before trim
@@ -23,7 +30,7 @@ module tb_trim_sequencer;
     logic [1:0]  phase;
     logic [14:0] input_code;
 
-    trim_sequencer #(.STEPS(STEPS)) dut (
+    trim_sequencer #(.STEPS(STEPS), .RANGE_ONLY(RANGE_ONLY)) dut (
         .clk, .rst_n, .cmp, .sample_en, .short_en, .cmp_en, .trim_sign, .trim_mag, .trim_half, .phase, .input_code
     );
 
@@ -94,7 +101,7 @@ module tb_trim_sequencer;
     always @(posedge clk) begin
         if (strobe_pending) begin
             strobe_pending = 1'b0;
-            if (strobe_phase != 2'd0 && strobe_phase == previous_phase) begin
+            if (released && strobe_phase != 2'd0 && strobe_phase == previous_phase) begin
                 decisions[strobe_phase]++;
                 if (cmp && strobe_input < lowest_one[strobe_phase])
                     lowest_one[strobe_phase] = strobe_input;
@@ -132,7 +139,7 @@ module tb_trim_sequencer;
                 case (phase)
                     2'd1: if ({trim_sign, trim_mag} !== 5'd0) fail("trim applied before trim");
                     2'd2: if ({trim_sign, trim_mag} !== {pretrim_sign, 4'd15}) fail("full code not applied");
-                    2'd3: if ({trim_sign, trim_mag} !== {expect_sign, expect_mag})
+                    2'd3: if (!RANGE_ONLY && {trim_sign, trim_mag} !== {expect_sign, expect_mag})
                               fail($sformatf("trim %b%b applied, expected %b%b", trim_sign, trim_mag,
                                              expect_sign, expect_mag));
                     default: fail("phase 0 after the search");
@@ -158,9 +165,9 @@ module tb_trim_sequencer;
         #2 rst_n = 1'b1;
         released = 1'b1;
 
-        wait (cycle == FIRST_BISECTION + 2 * (STEPS + 1) + LAST_PHASE_STROBES + 1);
+        wait (cycle == FIRST_BISECTION + 2 * (STEPS + 1) + (RANGE_ONLY ? 0 : LAST_PHASE_STROBES) + 1);
         #2;
-        for (int p = 1; p <= 3; p++) begin
+        for (int p = 1; p <= PHASES; p++) begin
             estimate = 0.5 * (lowest_one[p] + highest_zero[p]);
             width = lowest_one[p] - highest_zero[p];
             $display("phase %0d: %0d decisions, threshold %.3f mV (expected %.3f mV), bracket %.3f mV",
@@ -170,10 +177,11 @@ module tb_trim_sequencer;
             if (estimate - expect_threshold[p] > INPUT_UNIT || expect_threshold[p] - estimate > INPUT_UNIT)
                 fail($sformatf("phase %0d threshold off", p));
         end
-        if (decisions[1] != STEPS || decisions[2] != STEPS)
-            fail($sformatf("%0d and %0d decisions in phases 1 and 2, expected %0d", decisions[1], decisions[2], STEPS));
+        if (decisions[1] != FIRST_DECISIONS || decisions[2] != STEPS)
+            fail($sformatf("%0d and %0d decisions in phases 1 and 2, expected %0d and %0d",
+                           decisions[1], decisions[2], FIRST_DECISIONS, STEPS));
         // Beyond the range the code saturates at 15 and the residual is whatever is left.
-        if (offset_mv < 15.5 * trim_step_mv && offset_mv > -15.5 * trim_step_mv
+        if (!RANGE_ONLY && offset_mv < 15.5 * trim_step_mv && offset_mv > -15.5 * trim_step_mv
                 && (expect_threshold[3] > trim_step_mv / 2.0 || expect_threshold[3] < -trim_step_mv / 2.0))
             fail("residual beyond half a step");
         $display("trim_code = %0d", {trim_sign, trim_mag});

@@ -15,6 +15,11 @@ def compiled(tmp_path_factory):
         target = folder / top
         subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", top, *sources, *CONTROLLER], check=True)
         built[top] = target
+    target = folder / "tb_trim_range_sequencer"
+    subprocess.run(["iverilog", "-g2012", "-Ptb_trim_sequencer.RANGE_ONLY=1", "-o", str(target), "-s",
+                    "tb_trim_sequencer", "tests/tb_trim_sequencer.sv", "benches/trim_sequencer.sv", *CONTROLLER],
+                   check=True)
+    built["tb_trim_range_sequencer"] = target
     return built
 
 
@@ -43,3 +48,11 @@ def test_controller_bench_passes(compiled, arguments):
 def test_trim_sequencer_finds_thresholds(compiled, offset):
     failures, text = run(compiled["tb_trim_sequencer"], f"+offset_mv={offset}", "+trim_step_mv=2.0")
     assert failures == 0, text
+
+
+@pytest.mark.parametrize("offset", ["7.337", "-19.9"])
+def test_range_only_sequencer_finds_both_thresholds(compiled, offset):
+    failures, text = run(compiled["tb_trim_range_sequencer"], f"+offset_mv={offset}", "+trim_step_mv=2.0")
+    assert failures == 0, text
+    assert "phase 3" not in text
+    assert re.search(r"^phase 1: 15 decisions", text, re.M) and re.search(r"^phase 2: 14 decisions", text, re.M), text

@@ -33,3 +33,16 @@ def test_a_failed_sample_fails_a_finished_run(tmp_path):
     assert "| 2 | failed: model: 1 wrong decisions in the decision deck |" in text
     assert "| 1 | 60.27 |" in text
     assert not met
+
+
+def test_sections_are_replaced_and_kept(tmp_path):
+    from benches.sndr_mismatch_table import replace_section
+    document = tmp_path / "sndr.md"
+    replace_section(document, "FIRST", "first text")
+    replace_section(document, "SECOND", "second text")
+    replace_section(document, "FIRST", "first again")
+    text = document.read_text()
+    assert text.startswith("# SNDR over mismatch")
+    assert "first again" in text and "first text" not in text
+    assert "second text" in text
+    assert text.index("first again") < text.index("second text")

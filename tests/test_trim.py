@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.trim import NAMES, phase_thresholds, trim_figures
+from measure.trim import NAMES, PHASES, RANGE_PHASES, phase_thresholds, trim_figures
 from measure.waveform import MeasureError
 
 PERIOD = 16.667e-9
@@ -137,3 +137,39 @@ def test_residual_limits_in_both_directions(residual, within, stretch):
 def test_missing_or_garbled_thresholds_raise(found):
     with pytest.raises(MeasureError):
         trim_figures(found, 2.5, 1.5)
+
+
+# RANGE-ONLY RUNS
+
+def test_range_phases_from_reset():
+    time, waves, cycles = trim_run([-6.2e-3, 18.4e-3], search=1)
+    found, _ = phase_thresholds(time, waves, VDD, cycles, RANGE_PHASES)
+    assert set(found) == {"pretrim", "full_code"}
+    assert found["pretrim"] == pytest.approx(-6.2e-3, abs=0.05e-3)
+    assert found["full_code"] == pytest.approx(18.4e-3, abs=0.05e-3)
+    with pytest.raises(MeasureError):
+        phase_thresholds(time, waves, VDD, cycles, PHASES)
+
+
+def test_range_figures_leave_the_residual_out():
+    figures = trim_figures({"pretrim": -6.2e-3, "full_code": 18.4e-3}, 2.5, 1.5, phases=RANGE_PHASES)
+    assert figures["range_margin_mv"] == pytest.approx(24.6 - 6.2)
+    assert figures["trim_step_mv"] == pytest.approx(24.6 / 15)
+    assert not any(name.startswith(("residual", "half_step")) for name in figures)
+    with pytest.raises(MeasureError):
+        trim_figures({"pretrim": -6.2e-3, "full_code": 18.4e-3}, 2.5, 1.5)
+
+
+def test_residual_rows_run_only_where_the_bench_runs_its_residual():
+    import tomllib
+    from benches.trim import RESIDUAL_CORNERS
+    residual_figures = {"trim.residual_within_limit", "trim.residual_within_stretch_limit",
+                        "trim.residual_offset_mv", "trim.half_step_margin_mv"}
+    rows = []
+    for path in ("signoff/flensar.limits.toml", "signoff/flensar.toml"):
+        with open(path, "rb") as source:
+            rows += tomllib.load(source).get("spec", [])
+    reading = [row for row in rows if row["figure"] in residual_figures]
+    assert reading, "no row reads the residual"
+    for row in reading:
+        assert set(row.get("corners", ())) and set(row["corners"]) <= set(RESIDUAL_CORNERS), row["name"]
