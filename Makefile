@@ -88,10 +88,24 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The whole circuit's configuration runs beside the drawn blocks' own, which
+# share two cores one after another; each log is printed whole once both end.
+MAIN_CONFIG   := signoff/flensar.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(CONFIGS))
+SIGNOFF_LOGS  := build/signoff-logs
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    $(SIGNOFF) run $$config || status=1; \
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	( $(SIGNOFF) run $(MAIN_CONFIG) > $(SIGNOFF_LOGS)/flensar.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/flensar.status ) & \
+	( for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config -j 2 > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+	  done ) & \
+	wait; status=0; \
+	for config in $(OTHER_CONFIGS) $(MAIN_CONFIG); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 # CROSSINGS
