@@ -11,13 +11,6 @@ UNIT_W = 2.5
 UNIT_L = 2.5
 BITS = range(8, 0, -1)
 
-# WIRE ESTIMATES
-# Not drawn yet. The array is about 85 um by 85 um at a 3.7 um unit pitch,
-# 1.37 times the 1.5 um array, so the first cut's estimates scale by that.
-TOP_WIRE = "55f"             # top-plate route over 512 units
-VREF_WIRE = "205f"           # vref bus across the array
-BOTTOM_WIRE_PER_UNIT = 0.27  # fF of bottom-plate route per unit
-
 
 def group(name, top, bottom, units):
     """One kit instance for units that always switch together.
@@ -31,6 +24,8 @@ def group(name, top, bottom, units):
 
 
 def netlist():
+    # vref has no element here. It is the drivers' reference bus along the
+    # drawn array's lower edge, kept as a port so that the drawing matches.
     ports = ["top", "vref", "vss"] + [f"a{bit}" for bit in BITS] + [f"b{bit}" for bit in BITS] + ["a0"]
     lines = [
         "* One side of the Flensar split-half CDAC, 512 cap_mim_m3_1 units of 2.5 um.",
@@ -40,25 +35,17 @@ def netlist():
     ]
     for bit in BITS:
         per_half = 2 ** (bit - 1)
-        load = BOTTOM_WIRE_PER_UNIT * per_half
         lines += [
             "",
             f"* BIT {bit}, {per_half} units each half",
             group(f"ca{bit}", "top", f"a{bit}", per_half),
             group(f"cb{bit}", "top", f"b{bit}", per_half),
-            f"cwire_a{bit} a{bit} vss {load:.3g}f",
-            f"cwire_b{bit} b{bit} vss {load:.3g}f",
         ]
     lines += [
         "",
         "* LSB AND DUMMY",
         group("c0", "top", "a0", 1),
-        f"cwire_a0 a0 vss {BOTTOM_WIRE_PER_UNIT:.3g}f",
         group("cdummy", "top", "vss", 1),
-        "",
-        "* WIRE ESTIMATES",
-        f"cwire_top top vss {TOP_WIRE}",
-        f"cwire_vref vref vss {VREF_WIRE}",
         ".ends cdac",
     ]
     return "\n".join(lines) + "\n"
