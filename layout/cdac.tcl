@@ -161,8 +161,8 @@ foreach column $ring_columns {
 # A metal4 strap down each column, joined by metal5 straps in the row gaps
 # and a metal5 spine left of the ring. One more strap, with no units under it,
 # is drawn right of the last column. It stands in for a neighbour's top plate,
-# because without it the last column's bottom plates lose about 0.35 fF a unit
-# of top-plate coupling, which put bit 8 0.4 LSB light.
+# because without it the last column's bottom plates lose about 0.3 fF a unit
+# of top-plate coupling, which left a8 0.31 LSB light.
 set spine_right [expr {$ring_left - 2.0}]
 set spine_left [expr {$spine_right - $spine_w}]
 for {set column 0} {$column <= $columns} {incr column} {

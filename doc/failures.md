@@ -346,3 +346,14 @@ benches/parameters.py, nominal_header), and the sample's offset and trim step st
 own trim run. The CI runs, which have no mismatch, run the same deck as before. Sample 2's
 decision deck, run again by hand on that sample's folder with the fix (comparator extracted), gave
 1.07 ns.
+
+## CDAC bit 8 light at the drawn array's right edge
+
+The first drawing of the CDAC failed cdac_weight_error with a8 0.31 LSB light at tt (limit 0.25
+LSB), while every other half stayed within 0.036 LSB. The run was
+`signoff sim signoff/cdac.toml weights --corner tt` on that drawing. Every unit's bottom-plate via
+strip faces the top-plate strap of the next column, and that coupling adds about 0.3 fF to the
+unit's weight. Column 31, an a8 column, faces the dummy ring instead, whose plates are on vss, so
+its 16 units lost that coupling. Fix: a top-plate strap with no units under it is drawn right of
+column 31, and the right ring column moves out by one pitch. With it the largest error is 0.047
+LSB at tt (a5), and 0.040 to 0.056 LSB over the three corners.
