@@ -1,7 +1,8 @@
-"""Plot build/layout/comparator.gds to a PNG with the layers that show the floorplan."""
+"""Plot a drawn cell's GDS to a PNG with the layers that show the floorplan."""
 
 import argparse
 import sys
+from pathlib import Path
 
 import klayout.lay as lay
 
@@ -17,6 +18,7 @@ LAYERS = [
     ((70, 20), 0x911eb4, 5, "met3"),
     ((89, 44), 0xbfa000, 2, "capm"),
     ((71, 20), 0x46f0f0, 5, "met4"),
+    ((72, 20), 0x808080, 6, "met5"),
 ]
 
 
@@ -34,8 +36,9 @@ def main():
     index = view.load_layout(args.gds, True)
     layout = view.cellview(index).layout()
     top = layout.top_cell()
-    if top is None or top.name != "comparator":
-        sys.exit(f"{args.gds}: the top cell is not comparator")
+    cell = Path(args.gds).stem
+    if top is None or top.name != cell:
+        sys.exit(f"{args.gds}: the top cell is not {cell}")
 
     for (layer, datatype), colour, pattern, name in LAYERS:
         props = lay.LayerPropertiesNode()
