@@ -192,9 +192,25 @@ dict for {column held} $tracks {
         square via2 $x $y 0.28
     }
 }
-foreach line $lines {
+# Each signal bus ends just past its outermost tracks, to keep the lines'
+# coupling to one another low. vss and vref run the whole edge.
+set bus_ends [dict create vss [list $bus_left $bus_right]]
+dict for {column held} $tracks {
+    foreach line [dict keys $held] {
+        if {$line eq "vss"} continue
+        set x [track_x $column $line]
+        if {[dict exists $bus_ends $line]} {
+            lassign [dict get $bus_ends $line] low high
+            dict set bus_ends $line [list [expr {min($low, $x - 1.0)}] [expr {max($high, $x + 0.5)}]]
+        } else {
+            dict set bus_ends $line [list [expr {$x - 1.0}] [expr {$x + 0.5}]]
+        }
+    }
+}
+dict for {line ends} $bus_ends {
+    lassign $ends low high
     set y [bus_y $line]
-    rect m3 $bus_left [expr {$y - $bus_w / 2.0}] $bus_right [expr {$y + $bus_w / 2.0}]
+    rect m3 $low [expr {$y - $bus_w / 2.0}] $high [expr {$y + $bus_w / 2.0}]
 }
 rect m3 $bus_left [expr {$vref_y - $vref_w / 2.0}] $bus_right [expr {$vref_y + $vref_w / 2.0}]
 
@@ -221,7 +237,7 @@ set port_index 0
 port_at top m5 [expr {($spine_left + $spine_right) / 2.0}] [expr {$rows / 2.0 * $pitch_y}]
 port_at vref m3 [expr {$bus_left + 0.5}] $vref_y
 foreach name {vss a8 a7 a6 a5 a4 a3 a2 a1 b8 b7 b6 b5 b4 b3 b2 b1 a0} {
-    port_at $name m3 [expr {$bus_left + 0.5}] [bus_y $name]
+    port_at $name m3 [expr {[lindex [dict get $bus_ends $name] 0] + 0.5}] [bus_y $name]
 }
 
 select top cell
