@@ -357,3 +357,17 @@ unit's weight. Column 31, an a8 column, faces the dummy ring instead, whose plat
 its 16 units lost that coupling. Fix: a top-plate strap with no units under it is drawn right of
 column 31, and the right ring column moves out by one pitch. With it the largest error is 0.047
 LSB at tt (a5), and 0.040 to 0.056 LSB over the three corners.
+
+## Sampling time constant over its limit at the slow_hot crossing with the drawn CDAC
+
+With the drawn array in place of the schematic, the switches bench at the crossing slow_hot (slow
+process, 1.62 V, 85 C) gave a sampler_time_constant of 0.466 ns against 0.45 ns. The schematic,
+now without wire estimates, gave 0.426 ns in the same run conditions. The runs were
+`signoff sim signoff/crossing.toml switches --corner slow_hot -j 1` and the same command on a copy
+of crossing.toml in build/ that gives cdac its layout. The switch resistance is the same in both
+(49.8 ohm at 1.5 V), so the rise is the array's wiring, about 1.4 fF a unit of coupling to the
+top plate and 99 fF from the top plate to vss and the substrate, 7% more than the devices alone at
+tt. At the three signoff corners the extracted array stays within the limit (0.219 ns at fast_hot,
+0.272 ns at tt, 0.348 ns at slow_cold). Not fixed: signoff/crossing.toml still simulates the
+schematic array, and the sampling switch has to be scaled to the drawn array's capacitance before
+that configuration takes the layout.
