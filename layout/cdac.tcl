@@ -18,7 +18,7 @@ set strap_end 1.055
 set frame_half 1.39         ;# ring metal4 over both plates of a dummy
 set bus_w 0.4
 set bus_pitch 0.8
-set bus_first -7.2          ;# first bus centre, 1.6 um below the ring's capm
+set bus_first -7.2          ;# first bus edge 1.65 um below the ring's capm
 set vref_w 1.0
 set spine_w 1.6
 
@@ -36,7 +36,7 @@ set left_half {
     {b5 b6 b5 a2 b6 b5 b6 b5 b5 b6 b5 b6 b2 b5 b6 b5}
     {a5 a6 a5 a6 a5 a6 a5 a1 a0 a5 a6 a5 a6 a5 a6 a5}
 }
-# Mirror images of the singles a1 and a0.
+# The sites that mirror a1 and a0 take b1 and the dummy.
 set centre_swap {{16 8} b1 {16 7} dummy}
 
 set site [dict create]
@@ -86,11 +86,10 @@ dict for {column held} $tracks {
 }
 proc track_x {column line} {
     global tracks lines track_first track_pitch pitch_x
-    set held [lsort -command {apply {{a b} {
-        global lines
-        expr {[lsearch $lines $a] - [lsearch $lines $b]}
-    }}} [dict keys [dict get $tracks $column]]]
-    return [expr {$column * $pitch_x + $track_first + [lsearch $held $line] * $track_pitch}]
+    set order {}
+    foreach held [dict keys [dict get $tracks $column]] {lappend order [lsearch $lines $held]}
+    set slot [lsearch [lsort -integer $order] [lsearch $lines $line]]
+    return [expr {$column * $pitch_x + $track_first + $slot * $track_pitch}]
 }
 
 # HELPERS
