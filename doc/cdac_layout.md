@@ -60,3 +60,21 @@ Extraction (`signoff extract signoff/cdac.toml cdac`) takes 1.4 s. The vref benc
 | fast_hot | 0.0053 | 0.0034 |
 
 The limit is 0.02 LSB. The drawn array is larger than the schematic's by its wiring, so vref droops further after the bit-8 step (23.3 mV against 21.2 mV at slow_cold).
+
+## In the whole circuit
+
+signoff/flensar.toml gives cdac its layout, so every bench that instantiates cdac simulates the extracted array (one instance a unit). Single benches were run on it with the comparator extracted and every other block from its schematic.
+
+| Row | Corner | Extracted array | Limit | Run |
+|---|---|---|---|---|
+| sampler_time_constant | tt | 0.272 ns | 0.45 ns | switches, 18 s |
+| sampler_time_constant | slow_cold | 0.348 ns | 0.45 ns | switches, 18 s |
+| sampler_time_constant | fast_hot | 0.219 ns | 0.45 ns | switches, 18 s |
+| driver_delay | slow_cold | 2.242 ns | 2.3 ns | adc, 7.6 min |
+| trim_plate_difference | slow_cold | 0.0079 LSB | 0.1 LSB | adc |
+| dc_codes | slow_cold | 0.71 LSB | 4 LSB | adc |
+| model_agreement | slow_cold | 1 LSB | 1 LSB | adc |
+
+The driver delay at slow_cold has 58 ps left, against 117 ps in the CI run of commit fb974ff on the schematic array with wire estimates (2.183 ns). The bit-8 line now carries about 160 fF of its own wiring, where the estimate was 35 fF.
+
+signoff/crossing.toml still simulates the schematic array. At its slow_hot crossing the drawn array puts the sampling time constant at 0.466 ns, over the 0.45 ns limit (see doc/failures.md), so the sampling switch must grow with the drawn array before that configuration takes the layout.
