@@ -39,7 +39,7 @@ The placement is a point mirror about the array's centre, so every group of two 
 
 ## Results
 
-From `signoff run signoff/cdac.toml -j 2` on commit 1b3d5f2, on the extracted layout (capacitance only). DRC (Magic's full rules and the KLayout deck) and LVS are clean, and the planted fault cdac_unit_wrong_line is caught by LVS. The cell is 198 um by 89.5 um (17,714 um2).
+From `signoff run signoff/cdac.toml -j 2` on commit f1c96ec (SIGNOFF PASS in 9 s), on the extracted layout (capacitance only). DRC (Magic's full rules and the KLayout deck) and LVS are clean, and the planted fault cdac_unit_wrong_line is caught by LVS. The cell is 198 um by 89.5 um (17,714 um2).
 
 The weight error of a group is |C_group / C_array x 512 - units|, where C_group is its line's capacitance to the top plate with every other line at AC ground and C_array is the sum over the 17 groups. The in-array dummy cannot be driven apart from vss, so it is taken equal to a0, the same unit beside it. Everything else the top plate sees is its parasitic.
 
