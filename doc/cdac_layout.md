@@ -24,7 +24,7 @@ The placement is a point mirror about the array's centre, so every group of two 
 ## Wiring
 
 - The top plate is a metal4 strap down each column, over the units' top contacts. The straps are joined by metal5 straps in the row gaps and a metal5 spine left of the ring, which carries the top label.
-- Each unit's bottom plate drops through via2 onto a metal2 track of its group. A column holds at most four tracks, all outside the capm footprint, because the KLayout deck does not allow metal1 or metal2 partly under capm.
+- Each unit's bottom plate drops through via2 onto a metal2 track of its group. A column holds at most four tracks, all beside the capm footprint, because Magic's rules keep via2 0.1 um clear of capm.
 - The tracks run down under the bottom ring row to metal3 buses along the lower edge, where the drivers sit. Each signal bus ends just past its outermost track and is labelled with its port name.
 - vref is a metal3 bus along the outer edge, for the drivers' supply. It touches no unit, so the schematic keeps vref as a port with no element and LVS matches both as unconnected.
 - Both plates of every ring unit are joined on metal4 and tied to vss. LVS drops them as shorted dummies. The corner dummies reach down to the vss bus, which also takes the in-array dummy's track.
@@ -49,7 +49,7 @@ The weight error of a group is |C_group / C_array x 512 - units|, where C_group 
 | slow_cold | 0.040 | a5 | 18.22 | 9.33 | 99.1 | 1.06% |
 | fast_hot | 0.056 | a5 | 13.04 | 6.67 | 99.1 | 1.49% |
 
-The limit is 0.25 LSB at every corner. a5 and b5 are the worst because a quarter of their units sit in the top and bottom rows, against an eighth for the whole-column groups. Every unit carries about 1.4 fF of wiring coupling to its own line beside the 14.4 fF of the device, which scales every weight alike.
+The limit is 0.25 LSB at every corner. a5 and b5 are the worst. A quarter of their units sit in the top and bottom rows, against an eighth for the whole-column groups, which is the likely cause. Every unit carries about 1.4 fF of wiring coupling to its own line beside the 14.4 fF of the device, which scales every weight alike.
 
 Extraction (`signoff extract signoff/cdac.toml cdac`) takes 1.4 s. The vref bench of signoff/flensar.toml was run on the extracted array (`signoff sim signoff/flensar.toml vref --corner C -j 2`) and with `--schematic`, whose array now has no wiring. Each run took about 18 s.
 
