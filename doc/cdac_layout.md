@@ -74,7 +74,8 @@ signoff/flensar.toml gives cdac its layout, so every bench that instantiates cda
 | trim_plate_difference | slow_cold | 0.0079 LSB | 0.1 LSB | adc |
 | dc_codes | slow_cold | 0.71 LSB | 4 LSB | adc |
 | model_agreement | slow_cold | 1 LSB | 1 LSB | adc |
+| sndr | slow_cold | 60.2 dB | 54 dB (57 dB stretch) | model, 4.5 min |
 
-The driver delay at slow_cold has 58 ps left, against 117 ps in the CI run of commit fb974ff on the schematic array with wire estimates (2.183 ns). The bit-8 line now carries about 160 fF of its own wiring, where the estimate was 35 fF.
+The model bench measured a side of 9.43 pF at slow_cold. The driver delay at slow_cold has 58 ps left, against 117 ps in the CI run of commit fb974ff on the schematic array with wire estimates (2.183 ns). The bit-8 line now carries about 160 fF of its own wiring, where the estimate was 35 fF.
 
 signoff/crossing.toml still simulates the schematic array. At its slow_hot crossing the drawn array puts the sampling time constant at 0.466 ns, over the 0.45 ns limit (see doc/failures.md), so the sampling switch must grow with the drawn array before that configuration takes the layout.
