@@ -75,6 +75,8 @@ signoff/flensar.toml gives cdac its layout, so every bench that instantiates cda
 | dc_codes | slow_cold | 0.71 LSB | 4 LSB | adc |
 | model_agreement | slow_cold | 1 LSB | 1 LSB | adc |
 | sndr | slow_cold | 60.2 dB | 54 dB (57 dB stretch) | model, 4.5 min |
+| kickback | tt | 0.022 mV | 1.2 mV | kickback, 88 s |
+| sampler_sndr | tt | 89.4 dB | 70 dB | sampler, 101 s |
 
 The model bench measured a side of 9.43 pF at slow_cold. The driver delay at slow_cold has 58 ps left, against 117 ps in the CI run of commit fb974ff on the schematic array with wire estimates (2.183 ns). The bit-8 line now carries about 160 fF of its own wiring, where the estimate was 35 fF.
 
