@@ -350,3 +350,28 @@ decision deck, run again by hand on that sample's folder with the fix (comparato
 ## vref share over its row at slow and cold
 
 The reference bench weighted vref's error by the units that rise on side n alone (128 of 512), but after the bit-8 step side p has 128 units on vref and side n 384, so a short vref moves the plate difference by half its error. With the share taken from the deck's DAC state, the 30 pF decap left 0.0255 LSB at slow_cold 5 ns after the step (`signoff sim signoff/flensar.toml vref --corner slow_cold`), over the 0.02 LSB row. The recovery is set by the bench's 20 ohm and the decap (about 0.73 ns at slow_cold), and the error left at a fixed instant, (Q/C) exp(-t/RC), falls as C falls below t/R. Four gate capacitors of 160 um by 4 um (21 pF) in place of six gave 0.0044 LSB at slow_cold, 0.0014 LSB at tt and 0.0008 LSB at fast_hot, with a droop of 25 to 32 mV that has recovered long before the strobe 8.3 ns after the step. The read instant was not moved.
+
+## CDAC bit 8 light at the drawn array's right edge
+
+The first drawing of the CDAC failed cdac_weight_error with a8 0.31 LSB light at tt (limit 0.25
+LSB), while every other half stayed within 0.036 LSB. The run was
+`signoff sim signoff/cdac.toml weights --corner tt` on that drawing. Every unit's bottom-plate via
+strip faces the top-plate strap of the next column, and that coupling adds about 0.3 fF to the
+unit's weight. Column 31, an a8 column, faces the dummy ring instead, whose plates are on vss, so
+its 16 units lost that coupling. Fix: a top-plate strap with no units under it is drawn right of
+column 31, and the right ring column moves out by one pitch. With it the largest error is 0.047
+LSB at tt (a5), and 0.040 to 0.056 LSB over the three corners.
+
+## Sampling time constant over its limit at the slow_hot crossing with the drawn CDAC
+
+With the drawn array in place of the schematic, the switches bench at the crossing slow_hot (slow
+process, 1.62 V, 85 C) gave a sampler_time_constant of 0.466 ns against 0.45 ns. The schematic,
+now without wire estimates, gave 0.426 ns in the same run conditions. The runs were
+`signoff sim signoff/crossing.toml switches --corner slow_hot -j 1` and the same command on a copy
+of crossing.toml in build/ that gives cdac its layout. The switch resistance is the same in both
+(49.8 ohm at 1.5 V), so the rise is the array's wiring, about 1.4 fF a unit of coupling to the
+top plate and 99 fF from the top plate to vss and the substrate, 7% more than the devices alone at
+tt. At the three signoff corners the extracted array stays within the limit (0.219 ns at fast_hot,
+0.272 ns at tt, 0.348 ns at slow_cold). Not fixed: signoff/crossing.toml still simulates the
+schematic array, and the sampling switch has to be scaled to the drawn array's capacitance before
+that configuration takes the layout.
