@@ -22,9 +22,9 @@ module sar_ctrl (
 
     // SCHEDULE
     // The release of rst_n passes two flops, so cycle n starts at rising edge
-    // n + 2 counted from the release, and the reset state is cycle 0. The trim
-    // code is final at edge 37 and the first conversion starts at edge 42.
-    // After the trim, step is the conversion phase.
+    // n + 2 counted from the release. The trim code is final at edge 37 and the
+    // first conversion starts at edge 42. After the trim, step is the conversion
+    // phase.
     localparam int TRIM_CYCLES  = 40;
     localparam int CONV_CYCLES  = 12;
     localparam int SAMPLE_END   = 2;
@@ -93,18 +93,29 @@ module sar_ctrl (
     // SEQUENCER
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            step      <= 6'd0;
-            ready     <= 1'b0;
-            sample_en <= 1'b1;
-            cmp_en    <= 1'b0;
-            short_en  <= 1'b0;
+            step     <= 6'd0;
+            ready    <= 1'b0;
+            cmp_en   <= 1'b0;
+            short_en <= 1'b0;
         end else begin
-            step      <= step_next;
-            ready     <= ready_next;
-            sample_en <= step_next < SAMPLE_END;
-            cmp_en    <= strobe_cycle(ready_next, step_next);
-            short_en  <= !ready_next && step_next >= SHORT_START && step_next < SHORT_END;
+            step     <= step_next;
+            ready    <= ready_next;
+            cmp_en   <= strobe_cycle(ready_next, step_next);
+            short_en <= !ready_next && step_next >= SHORT_START && step_next < SHORT_END;
         end
+    end
+
+    // SAMPLING SWITCHES
+    // sample_en is cleared by rst_n itself, not by run_n, so the switches hold
+    // and their boost capacitors recharge for as long as reset lasts. It rises
+    // on the edge that ends the synchroniser, so cycles 0 and 1 are a fresh track.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            sample_en <= 1'b0;
+        else if (!run_n)
+            sample_en <= release_sync[0];
+        else
+            sample_en <= step_next < SAMPLE_END;
     end
 
     // TRIM SEARCH

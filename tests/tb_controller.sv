@@ -124,7 +124,7 @@ module tb_controller;
         rst_n = 1'b0;
         released = 1'b0;
         #0.001;
-        if (sample_en !== 1'b1 || {cmp_en, short_en, dac_hi, dac_lo, trim_code, trim_half, dout, dvalid, ready} !== '0)
+        if ({sample_en, cmp_en, short_en, dac_hi, dac_lo, trim_code, trim_half, dout, dvalid, ready} !== '0)
             fail("outputs not at their reset values just after reset was asserted");
     endtask
 

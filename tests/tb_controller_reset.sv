@@ -1,4 +1,4 @@
-// Reset test of sar_ctrl: no output may be unknown once reset is asserted.
+// Reset test of sar_ctrl: every output known and cleared once reset is asserted.
 
 `timescale 1ns/1ps
 
@@ -21,7 +21,9 @@ module tb_controller_reset;
         .trim_sign, .trim_mag, .trim_half, .trim_code, .dout, .dvalid, .ready
     );
 
-    always #(PERIOD / 2.0) clk = !clk;
+    bit clock_stopped = 1'b0;
+
+    always #(PERIOD / 2.0) clk = clock_stopped ? 1'b0 : !clk;
 
     // OUTPUTS
     function automatic string output_name(input int index);
@@ -63,6 +65,7 @@ module tb_controller_reset;
     bit checking = 1'b0;                 // from the first assertion of reset on
     bit unknown [OUTPUTS];
     int wrong_values = 0;
+    int sampling_in_reset = 0;           // checks that found sample_en not low under reset
     int checks = 0;
 
     task automatic check_known(input string when);
@@ -75,12 +78,16 @@ module tb_controller_reset;
                 $display("FAIL %s at %.3f ns: %s = %b", when, $realtime, output_name(i), output_value(i));
             end
         end
+        if (rst_n === 1'b0 && sample_en !== 1'b0) begin
+            sampling_in_reset++;
+            $display("FAIL %s at %.3f ns: sample_en = %b while rst_n is low", when, $realtime, sample_en);
+        end
     endtask
 
     task automatic check_reset_values(input string when);
         check_known(when);
         for (int i = 0; i < OUTPUTS; i++) begin
-            if (output_value(i) !== (i == 0 ? 10'd1 : 10'd0)) begin
+            if (output_value(i) !== 10'd0) begin
                 wrong_values++;
                 $display("FAIL %s at %.3f ns: %s = %b, not its reset value", when, $realtime, output_name(i),
                          output_value(i));
@@ -94,6 +101,7 @@ module tb_controller_reset;
             check_known("clocked check");
     end
 
+    // A long reset is held in part with the clock stopped, as the whole-circuit bench does.
     task automatic hold_reset(input string when);
         rst_n = 1'b0;
         #0.001 check_reset_values({when, ", just after assertion"});
@@ -101,6 +109,11 @@ module tb_controller_reset;
             @(posedge clk);
             #0.5 check_reset_values({when, ", clock running"});
         end
+        clock_stopped = 1'b1;
+        #(20 * PERIOD) check_reset_values({when, ", clock stopped"});
+        clock_stopped = 1'b0;
+        repeat (2) @(posedge clk);
+        #0.5 check_reset_values({when, ", clock restarted"});
     endtask
 
     // Random decisions from the fifth edge after the release, two edges before the search first reads cmp.
@@ -145,6 +158,7 @@ module tb_controller_reset;
 
         $display("checks = %0d", checks);
         $display("wrong_reset_values = %0d", wrong_values);
+        $display("sampling_in_reset = %0d", sampling_in_reset);
         count = 0;
         for (int i = 0; i < OUTPUTS; i++)
             count += unknown[i];

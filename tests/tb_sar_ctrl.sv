@@ -134,7 +134,7 @@ module tb_sar_ctrl;
         #1;
         if (released) begin
             if (cycle < 40) begin
-                expect_bit("sample_en", sample_en, cycle < 2);
+                expect_bit("sample_en", sample_en, cycle >= 0 && cycle < 2);
                 expect_bit("short_en", short_en, cycle >= 3 && cycle < 36);
                 expect_bit("cmp_en", cmp_en, cycle >= 5 && cycle < 35 && (cycle - 5) % 6 != 5);
                 expect_bit("trim_half", trim_half, cycle >= 10 && cycle < 34);
@@ -211,8 +211,7 @@ module tb_sar_ctrl;
         // A mid-run reset must clear every output at once.
         rst_n = 1'b0;
         #1;
-        if ({cmp_en, short_en, dac_hi, dac_lo, trim_code, trim_half, dout, dvalid, ready} !== '0
-                || sample_en !== 1'b1) begin
+        if ({sample_en, cmp_en, short_en, dac_hi, dac_lo, trim_code, trim_half, dout, dvalid, ready} !== '0) begin
             failures++;
             $display("FAIL: outputs not at reset values");
         end

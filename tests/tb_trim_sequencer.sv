@@ -117,7 +117,7 @@ module tb_trim_sequencer;
                 if (trim_half !== (cycle >= 10 && cycle < 34))
                     fail($sformatf("trim_half = %b during the search", trim_half));
                 // The controller tracks again from the edge that raises ready.
-                if (sample_en !== (cycle < 2 || cycle >= 40))
+                if (sample_en !== ((cycle >= 0 && cycle < 2) || cycle >= 40))
                     fail($sformatf("sample_en = %b during the search", sample_en));
                 if (short_en !== (cycle >= 3 && cycle < 36))
                     fail($sformatf("short_en = %b during the search", short_en));
