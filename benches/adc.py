@@ -1,17 +1,21 @@
 """Whole-circuit bench: top-plate gain, start-up trim and eight DC conversions on the transistors."""
 
+import concurrent.futures
 import os
+import re
+import time as clock
 
 import numpy as np
 
 from benches.flow import routed_output_delay_ns
-from benches.parameters import cdac_weights, comparator_trim, compile_model, run_model
-from benches.runner import (FIRST_EDGE, LOOSE_CHARGE, ROOT, TRAPEZOIDAL, BenchError, clock_lines, cosim_lines,
-                            header_lines, link_cosim, reset_line, run_folder, run_ngspice, setting)
-from measure.adc import driver_delay, first_captures, first_strobe, plate_difference, step_gain
+from benches.parameters import block_parameters, compile_model, run_model, settled_offset
+from benches.runner import (FIRST_EDGE, LOOSE_CHARGE, RESET_RELEASE, ROOT, TRAPEZOIDAL, BenchError, clock_lines,
+                            cosim_lines, header_lines, link_cosim, reset_line, run_folder, run_ngspice, setting)
+from measure.adc import (driver_delay, first_captures, first_strobe, plate_common_mode, plate_difference,
+                         plate_extremes, rail_excursion, step_gain)
 from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
 from measure.power import average_power, conversion_window
-from measure.waveform import CLOCK_PERIOD, guarded, load_wrdata, print_figures
+from measure.waveform import CLOCK_PERIOD, crossings, guarded, load_wrdata, print_figures
 
 TRIM_CYCLES = 40
 CONVERSION_CYCLES = 12
@@ -20,6 +24,13 @@ SYNCHRONISER_EDGES = 2        # the release of rst_n passes two flops
 START_LEVEL = 0.9             # share of full scale held through reset and the trim
 LEVELS = np.linspace(-0.9, 0.9, CONVERSIONS)
 NOMINAL_LSB = 2.4 / 1024
+
+# rst_n is held low this long, with the clock stopped until just before the release.
+RESET_HOLD = 100e-6
+RESET_DELAY = RESET_HOLD - RESET_RELEASE
+SAVE_FROM = RESET_HOLD - 50e-9
+TRACK_BEFORE = 1e-9           # window about each rise of sample_en
+TRACK_AFTER = 5e-9
 
 GAIN_WINDOW = 100e-9          # one top-plate step a window
 GAIN_POINTS = (("vcm", 0.0, "hi"), ("high", 1.2, "hi"), ("low", -1.2, "lo"))
@@ -38,7 +49,7 @@ def edge(cycle):
     Only the stimulus and the run's length follow the schedule. Every instant
     that the bench reads comes from the controller's own lines.
     """
-    return FIRST_EDGE + (cycle + SYNCHRONISER_EDGES) * CLOCK_PERIOD
+    return FIRST_EDGE + RESET_DELAY + (cycle + SYNCHRONISER_EDGES) * CLOCK_PERIOD
 
 
 def top_plate_extra():
@@ -54,7 +65,7 @@ def held_full_scale():
     return float(value) if value else None
 
 
-def common_lines(vdd, vcm, vref, title):
+def common_lines(vdd, vcm, vref, title, delay=0.0):
     core_pins = " ".join(CORE_INPUTS)
     extra = top_plate_extra()
     return [
@@ -70,7 +81,7 @@ def common_lines(vdd, vcm, vref, title):
         "rvref vref_src vref 20",
         "",
         "* CLOCK",
-        *clock_lines(),
+        *clock_lines(delay),
         "",
         "* INPUTS",
         "rinp vinp_src vinp 50",
@@ -137,7 +148,7 @@ def top_plate_gain(time, waves, points=GAIN_POINTS):
 
 
 def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
-    lines = common_lines(vdd, vcm, vref, "start-up trim and eight DC conversions")
+    lines = common_lines(vdd, vcm, vref, "long reset, start-up trim and eight DC conversions", RESET_DELAY)
     digital = " ".join(f"{name}_d" for name in OUTPUTS)
     analog = " ".join(OUTPUTS)
 
@@ -150,7 +161,8 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
     inn = steps(vcm - held / 2, [(time, vcm - level / 2) for time, level in events], 1e-9)
 
     stop = edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS) + 1.5 * CLOCK_PERIOD
-    saved = ["v(clk)", "v(dvalid)", "v(cmp_en)", "v(ready)", *[f"v(dout{bit})" for bit in range(9, -1, -1)],
+    saved = ["v(clk)", "v(dvalid)", "v(cmp_en)", "v(ready)", "v(sample_en)",
+             *[f"v(dout{bit})" for bit in range(9, -1, -1)],
              "v(xcore.top_p)", "v(xcore.top_n)", "v(trim_sign)", "v(trim_mag3)", "v(trim_mag2)",
              "v(trim_mag1)", "v(trim_mag0)", *[f"v({node})" for node in DRIVER_NODES],
              "i(vvdd)", "i(vvref)", "v(vref_src)"]
@@ -160,7 +172,7 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
         "* STIMULUS",
         f"vinp vinp_src 0 pwl({inp})",
         f"vinn vinn_src 0 pwl({inn})",
-        reset_line(),
+        reset_line(RESET_DELAY),
         "",
         "* CONTROLLER",
         *cosim_lines(vdd, "controller", cosim, output_delay),
@@ -169,7 +181,7 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
         "",
         ".control",
         f"save {' '.join(saved)}",
-        f"tran 1n {stop:.6g}",
+        f"tran 1n {stop:.6g} {SAVE_FROM:.6g}",
         f"wrdata conversion.dat {' '.join(saved)}",
         ".endc",
         ".end",
@@ -177,13 +189,23 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
     return "\n".join(lines) + "\n", stop
 
 
-CONVERSION_NAMES = (["clk", "dvalid", "cmp_en", "ready"] + [f"dout{bit}" for bit in range(9, -1, -1)]
+CONVERSION_NAMES = (["clk", "dvalid", "cmp_en", "ready", "sample_en"] + [f"dout{bit}" for bit in range(9, -1, -1)]
                     + ["top_p", "top_n", "trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
                     + DRIVER_NODES + ["ivdd", "ivref", "vref_src"])
 
 
+def model_trim_code(folder):
+    """The trim code that the model's own search found, from its log."""
+    log = folder / "model" / "vvp.log"
+    found = re.findall(r"^trim_code = (\d+)$", log.read_text(), re.M) if log.is_file() else []
+    if len(found) != 1:
+        raise BenchError(f"the model printed {len(found)} trim codes; see {log}")
+    return int(found[0])
+
+
 def main():
     vdd, vcm, vref = setting("vdd"), setting("vcm"), setting("vref")
+    temperature = setting("temp")
     folder = run_folder()
     output_delay = routed_output_delay_ns(folder) * 1e-9
 
@@ -191,9 +213,15 @@ def main():
     gains = top_plate_gain(*load_wrdata(folder / "gain.dat", ["top_p", "top_n", "vref"]))
     full_scale = held_full_scale() or gains["vcm"] * vref
 
+    # The model's parameters come from their own decks, which run beside the whole circuit.
     cosim = link_cosim(folder, "build/cosim/sar_ctrl_cosim")
     deck, stop = conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay)
-    run_ngspice(folder, deck, "conversion", minutes=50)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(block_parameters, folder, vdd, vref, temperature, gains)
+        started = clock.monotonic()
+        run_ngspice(folder, deck, "conversion", minutes=50)
+        conversion_seconds = clock.monotonic() - started
+        parameters, extra = pending.result()
     time, waves = load_wrdata(folder / "conversion.dat", CONVERSION_NAMES)
 
     codes, _ = decode_codes(time, waves["dvalid"], [waves[f"dout{bit}"] for bit in range(9, -1, -1)], vdd)
@@ -201,11 +229,19 @@ def main():
         raise BenchError(f"{len(codes)} codes came out, expected {CONVERSIONS}")
     error, _, _ = endpoint_fit(LEVELS * full_scale, codes)
 
+    # FIRST TRIM STROBE
     strobe = first_strobe(time, waves["clk"], waves["cmp_en"], vdd)
     plate = plate_difference(time, waves["top_p"], waves["top_n"], strobe, NOMINAL_LSB)
+    common_mode = plate_common_mode(time, waves["top_p"], waves["top_n"], strobe, vcm)
 
     trim_lines = ["trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
     trim_code = read_word(time, [waves[name] for name in trim_lines], [stop], vdd, trim_lines)[0]
+
+    # START OF TRACKING
+    starts = crossings(time, waves["sample_en"], vdd / 2, "rise")
+    if starts.size < CONVERSIONS + 1:
+        raise BenchError(f"sample_en rises {starts.size} times, expected at least {CONVERSIONS + 1}")
+    lowest, highest = plate_extremes(time, [waves["top_p"], waves["top_n"]], starts, TRACK_BEFORE, TRACK_AFTER)
 
     rises, _ = dvalid_pulses(time, waves["dvalid"], vdd)
     start, end = conversion_window(rises, CLOCK_PERIOD)
@@ -217,10 +253,10 @@ def main():
                          vdd, vref, CLOCK_PERIOD)
 
     # MODEL ON THE SAME INPUTS
-    # Noise off, the gain measured above and the transistors' own weights and trim.
-    weights, _ = cdac_weights(folder)
-    offset, step, _, _ = comparator_trim(folder, vdd)
-    parameters = {"gain": gains["vcm"], **weights, "offset_mv": offset, "trim_step_mv": step, "noise_on": 0}
+    # The model bench's whole set, noise off, with the offset settled to this run's own trim code.
+    parameters["offset_mv"] = settled_offset(extra["pretrim_offset_mv"], parameters["trim_step_mv"],
+                                             trim_code & 0b1111)
+    parameters["noise_on"] = 0
     inputs = folder / "model_inputs.txt"
     inputs.write_text("".join(f"{level * full_scale:.9g}\n" for level in LEVELS))
     model_codes = run_model(folder, compile_model(folder), parameters, [f"+dc_file={inputs}"], "model", vcm, vref)
@@ -233,13 +269,32 @@ def main():
         "model_code_difference_lsb": difference,
         "analog_power_uw": power * 1e6,
         "trim_plate_difference_lsb": plate,
+        "trim_common_mode_mv": abs(common_mode) * 1e3,
+        "trim_common_mode_signed_mv": common_mode * 1e3,
+        "top_plate_excursion_v": rail_excursion(lowest, highest, 0.0, vdd),
+        "top_plate_lowest_v": lowest,
+        "top_plate_highest_v": highest,
+        "tracking_starts": starts.size,
         "driver_delay_ns": delay * 1e9,
         "trim_code": trim_code,
+        "model_trim_code": model_trim_code(folder),
+        "trim_bench_code": extra["transistor_trim_code"],
+        "trim_bench_residual_mv": extra["transistor_trim_residual_mv"],
+        "pretrim_offset_mv": extra["pretrim_offset_mv"],
+        "model_offset_mv": parameters["offset_mv"],
+        "trim_step_mv": parameters["trim_step_mv"],
+        "sampler_gain": parameters["sampler_gain"],
+        "sampler_delay_ns": parameters["sampler_delay_ns"],
+        "sampler_offset_mv": parameters["sampler_offset_mv"],
+        "sampler_c2": parameters["sampler_c2"],
+        "sampler_c3": parameters["sampler_c3"],
         "top_plate_gain": gains["vcm"],
         "top_plate_gain_high": gains["high"],
         "top_plate_gain_low": gains["low"],
         "full_scale_mv": full_scale * 1e3,
         "top_plate_extra_ff": top_plate_extra() * 1e15,
+        "reset_hold_us": RESET_HOLD * 1e6,
+        "conversion_run_s": conversion_seconds,
     }
     for index, (level, code) in enumerate(zip(LEVELS, codes)):
         figures[f"input_mv_{index}"] = level * full_scale * 1e3

@@ -1,16 +1,13 @@
 """Model bench: this corner's block parameters from the transistors, then the real-number model on a tone."""
 
-import math
 import os
 
 from benches import adc
-from benches.parameters import (cdac_weights, comparator_noise, comparator_trim, compile_model, decision_times,
-                                run_model, sampler_error, subfolder)
+from benches.parameters import block_parameters, compile_model, run_model, subfolder
 from benches.runner import BenchError, run_folder, run_ngspice, setting
 from measure import spectrum
 from measure.waveform import guarded, load_wrdata, print_figures
 
-BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 5e6
 TONE_FREQUENCY = 2.4e6
 TONE_LEVEL_DB = -1.0
@@ -26,38 +23,14 @@ def measured_gain(folder, vdd, vcm, vref):
     return adc.top_plate_gain(*load_wrdata(work / "gain.dat", ["top_p", "top_n", "vref"]))
 
 
-def block_parameters(folder, vdd, vcm, vref, temperature):
-    """Every model parameter at this corner, each from its own transistor run."""
-    parameters = {}
-    weights, capacitance = cdac_weights(folder)
-    gains = measured_gain(folder, vdd, vcm, vref)
-    parameters["gain"] = gains["vcm"]
-    parameters.update(weights)
-
-    offset, step, residual, code = comparator_trim(folder, vdd)
-    parameters["offset_mv"] = offset
-    parameters["trim_step_mv"] = step
-    parameters["noise_mv"] = comparator_noise(folder)
-    parameters["decision_time_ns"], parameters["regeneration_tau_ns"] = decision_times(folder)
-
-    # kT/C of both sides, referred to the differential input
-    thermal = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / capacitance)
-    sampled = sampler_error(folder)
-    for name in ("sampler_gain", "sampler_delay_ns", "sampler_c2", "sampler_c3"):
-        parameters[name] = sampled[name]
-    parameters["sampler_noise_mv"] = math.hypot(thermal * 1e3, sampled["sampler_residual_mv"])
-    extra = {"gain_high": gains["high"], "gain_low": gains["low"], "transistor_trim_residual_mv": residual,
-             "transistor_trim_code": code, "ktc_noise_uv": thermal * 1e6, "side_capacitance_pf": capacitance * 1e12}
-    return parameters, extra
-
-
 def main():
     vdd, vcm, vref = setting("vdd"), setting("vcm"), setting("vref")
     temperature = setting("temp")
     seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_NOISE_SEED)
     folder = run_folder()
 
-    parameters, extra = block_parameters(folder, vdd, vcm, vref, temperature)
+    gains = measured_gain(folder, vdd, vcm, vref)
+    parameters, extra = block_parameters(folder, vdd, vref, temperature, gains)
     parameters["noise_on"] = 1
     parameters["seed"] = seed
 

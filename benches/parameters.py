@@ -12,6 +12,7 @@ from measure import decision, noise
 from measure.trim import NAMES as TRIM_NAMES, phase_thresholds, trim_figures
 from measure.waveform import load_wrdata
 
+BOLTZMANN = 1.380649e-23
 BITS = range(8, 0, -1)
 SIDES = ("p", "n")
 TRIM_RESOLUTION_MV = 0.04     # the trim deck's last bisection step
@@ -98,7 +99,11 @@ def settled_offset(offset_mv, step_mv, magnitude, resolution_mv=TRIM_RESOLUTION_
 
 def comparator_trim(folder, vdd):
     """Offset before trim (the model's sign: it decides one when the input plus the offset
-    is positive) and trim step, in mV, from one trim run of the controller's search."""
+    is positive) and trim step, in mV, from one trim run of the controller's search.
+
+    Returns the offset settled to that run's own code, the step, the residual after trim,
+    the code and the offset as measured.
+    """
     work = subfolder(folder, "trim")
     cosim = link_cosim(work, "build/cosim/trim_sequencer")
     run_ngspice(work, trim.deck(vdd, cosim), "trim", minutes=20)
@@ -106,8 +111,9 @@ def comparator_trim(folder, vdd):
     found, code = phase_thresholds(time, waves, vdd, trim.CYCLES)
     figures = trim_figures(found, 2.5, 1.5)
     step = figures["trim_step_mv"]
-    offset = settled_offset(-figures["pretrim_signed_offset_mv"], step, code & 0b1111)
-    return offset, step, figures["residual_offset_mv"], code
+    measured = -figures["pretrim_signed_offset_mv"]
+    offset = settled_offset(measured, step, code & 0b1111)
+    return offset, step, figures["residual_offset_mv"], code, measured
 
 
 # CDAC WEIGHTS
@@ -197,6 +203,33 @@ def sampler_error(folder):
     work = subfolder(folder, "sampler")
     run_ngspice(work, plain_deck("sampler"), "sampler", minutes=15)
     return sampler.analyse(str(work))
+
+
+# EVERY PARAMETER AT ONE CORNER
+def block_parameters(folder, vdd, vref, temperature, gains):
+    """Every model parameter at this corner, each from its own transistor run, given the
+    top-plate gains of the bit-8 step."""
+    parameters = {}
+    weights, capacitance = cdac_weights(folder)
+    parameters["gain"] = gains["vcm"]
+    parameters.update(weights)
+
+    offset, step, residual, code, measured = comparator_trim(folder, vdd)
+    parameters["offset_mv"] = offset
+    parameters["trim_step_mv"] = step
+    parameters["noise_mv"] = comparator_noise(folder)
+    parameters["decision_time_ns"], parameters["regeneration_tau_ns"] = decision_times(folder)
+
+    # kT/C of both sides, referred to the differential input
+    thermal = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / capacitance)
+    sampled = sampler_error(folder)
+    for name in ("sampler_gain", "sampler_delay_ns", "sampler_offset_mv", "sampler_c2", "sampler_c3"):
+        parameters[name] = sampled[name]
+    parameters["sampler_noise_mv"] = math.hypot(thermal * 1e3, sampled["sampler_residual_mv"])
+    extra = {"gain_high": gains["high"], "gain_low": gains["low"], "transistor_trim_residual_mv": residual,
+             "transistor_trim_code": code, "pretrim_offset_mv": measured, "ktc_noise_uv": thermal * 1e6,
+             "side_capacitance_pf": capacitance * 1e12}
+    return parameters, extra
 
 
 # MODEL

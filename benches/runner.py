@@ -63,18 +63,21 @@ def header_lines(header=None):
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"']
 
 
-def clock_lines():
-    """The bench clock through a kit buffer, from the analog supply's logic twin vddd."""
+def clock_lines(delay=0.0):
+    """The bench clock through a kit buffer, from the analog supply's logic twin vddd. A delay
+    holds the clock low that much longer before its first edge."""
     period = CLOCK_PERIOD
+    first = FIRST_EDGE + delay
     return [
-        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE - 50e-12:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {first - 50e-12:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
         "xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
     ]
 
 
-def reset_line():
-    """rst_src, released between two clock edges."""
-    return f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 0.1e-9:.6g} {{vdd}})"
+def reset_line(delay=0.0):
+    """rst_src, released between two clock edges; a delay holds it low that much longer."""
+    release = RESET_RELEASE + delay
+    return f"vrst rst_src 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {{vdd}})"
 
 
 def cosim_lines(vdd, model, compiled, delay=0.4e-9):

@@ -17,6 +17,56 @@ def plate_difference(time, top_p, top_n, instant, lsb):
     return abs(value_at(time, difference, instant)) / lsb
 
 
+def plate_common_mode(time, top_p, top_n, instant, vcm):
+    """(v(top_p) + v(top_n)) / 2 - vcm at an instant, in volts, with its sign."""
+    vcm = float(vcm)
+    if not np.isfinite(vcm):
+        raise MeasureError(f"vcm must be finite, not {vcm!r}")
+    top_p, top_n = np.asarray(top_p, dtype=float), np.asarray(top_n, dtype=float)
+    if top_p.shape != top_n.shape:
+        raise MeasureError("top_p and top_n differ in length")
+    return value_at(time, 0.5 * (top_p + top_n), instant) - vcm
+
+
+def plate_extremes(time, plates, starts, before=1e-9, after=5e-9):
+    """Lowest and highest value of any plate in the windows from before each start to after it.
+
+    The window's ends are interpolated, so a short window still has two points.
+    """
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    if starts.size == 0:
+        raise MeasureError("no start of tracking was found")
+    if not (before >= 0 and after > 0):
+        raise MeasureError(f"the window must open before and close after each start, not {-before:g} to {after:g} s")
+    plates = list(plates)
+    if not plates:
+        raise MeasureError("no plate waveform given")
+    lowest, highest = np.inf, -np.inf
+    time = np.asarray(time, dtype=float)
+    for wave in plates:
+        wave = np.asarray(wave, dtype=float)
+        for start in starts:
+            ends = sample(time, wave, [start - before, start + after])
+            inside = wave[(time > start - before) & (time < start + after)]
+            window = np.concatenate([ends, inside])
+            lowest, highest = min(lowest, window.min()), max(highest, window.max())
+    return float(lowest), float(highest)
+
+
+def rail_excursion(lowest, highest, vss, vdd):
+    """How far a node went outside the rails, in volts: max(vss - lowest, highest - vdd).
+
+    A node that stayed inside gives a negative value, its margin to the nearer rail.
+    """
+    values = [float(value) for value in (lowest, highest, vss, vdd)]
+    if not all(np.isfinite(values)):
+        raise MeasureError(f"non-finite level among {values}")
+    lowest, highest, vss, vdd = values
+    if highest < lowest or vdd <= vss:
+        raise MeasureError(f"levels out of order: lowest {lowest:g}, highest {highest:g}, vss {vss:g}, vdd {vdd:g}")
+    return max(vss - lowest, highest - vdd)
+
+
 def step_gain(time, difference, reference, before, after, share=0.5):
     """Top-plate gain from one DAC step: the change of the plate difference between two
     instants over the step an ideal array gives, share times the reference at the later one.

@@ -42,6 +42,7 @@ module flensar_adc_model (
     real regeneration_tau_ns = 0.0;
     real sampler_gain = 1.0;
     real sampler_delay_ns = 0.0;        // after the rising edge that lowers sample_en
+    real sampler_offset_mv = 0.0;       // held plate difference at zero input
     real sampler_c2 = 0.0;              // 1/V
     real sampler_c3 = 0.0;              // 1/V^2
     real sampler_noise_mv = 0.0;        // kT/C and the sampler's residual, rms
@@ -70,6 +71,7 @@ module flensar_adc_model (
         else if (name == "regeneration_tau_ns") regeneration_tau_ns = value;
         else if (name == "sampler_gain")        sampler_gain = value;
         else if (name == "sampler_delay_ns")    sampler_delay_ns = value;
+        else if (name == "sampler_offset_mv")   sampler_offset_mv = value;
         else if (name == "sampler_c2")          sampler_c2 = value;
         else if (name == "sampler_c3")          sampler_c3 = value;
         else if (name == "sampler_noise_mv")    sampler_noise_mv = value;
@@ -133,9 +135,9 @@ module flensar_adc_model (
     );
 
     // SAMPLER
-    // vs = sampler_gain v + sampler_c2 v^2 + sampler_c3 v^3 on the input difference v
+    // vs = sampler_offset + sampler_gain v + sampler_c2 v^2 + sampler_c3 v^3 on the input difference v
     function automatic real sampled(input real v);
-        sampled = sampler_gain * v + sampler_c2 * v * v + sampler_c3 * v * v * v;
+        sampled = sampler_offset_mv * 1e-3 + sampler_gain * v + sampler_c2 * v * v + sampler_c3 * v * v * v;
     endfunction
 
     integer sampler_state = 0;

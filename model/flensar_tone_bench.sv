@@ -88,6 +88,8 @@ module flensar_tone_bench;
     end
 
     // OUTPUT CODES
+    always @(posedge ready) $display("trim_code = %0d", trim_code);
+
     always @(posedge clk) begin
         if (dvalid) begin
             $fwrite(file, "%0d\n", dout);

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.adc import driver_delay, first_captures, first_strobe, plate_difference, step_gain
+from measure.adc import (driver_delay, first_captures, first_strobe, plate_common_mode, plate_difference, plate_extremes,
+                         rail_excursion, step_gain)
 from measure.waveform import MeasureError
 
 LSB = 2.4 / 1024
@@ -168,3 +169,89 @@ def test_captures_need_one_ready_edge():
         first_captures(TIME, CLOCK, cmp_en, np.zeros_like(TIME), 1.8)
     with pytest.raises(MeasureError):
         first_captures(TIME, CLOCK, np.zeros_like(TIME), step(TIME, 105.4e-9), 1.8)
+
+
+# COMMON MODE AT THE FIRST TRIM STROBE
+
+def test_common_mode_keeps_its_sign():
+    time = np.array([0.0, 10e-9, 20e-9])
+    top_p = np.array([0.9, 0.95, 0.91])
+    top_n = np.array([0.9, 0.87, 0.83])
+    assert plate_common_mode(time, top_p, top_n, 10e-9, 0.9) == pytest.approx(0.01)
+    assert plate_common_mode(time, top_p, top_n, 20e-9, 0.9) == pytest.approx(-0.03)
+    assert plate_common_mode(time, top_p, top_n, 15e-9, 0.9) == pytest.approx(-0.01)
+    assert plate_common_mode(time, top_n, top_p, 20e-9, 0.85) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("instant, vcm", [(30e-9, 0.9), (-1e-9, 0.9), (10e-9, np.nan)])
+def test_common_mode_bad_instant_or_vcm_raises(instant, vcm):
+    time, top_p, top_n = plates()
+    with pytest.raises(MeasureError):
+        plate_common_mode(time[:3], top_p[:3], top_n[:3], instant, vcm)
+
+
+def test_common_mode_garbled_plates_raise():
+    time, top_p, top_n = plates()
+    with pytest.raises(MeasureError):
+        plate_common_mode(time, top_p, top_n[:-1], 20e-9, 0.9)
+    top_n[2] = np.nan
+    with pytest.raises(MeasureError):
+        plate_common_mode(time, top_p, top_n, 20e-9, 0.9)
+
+
+# TOP PLATES AT THE START OF TRACKING
+
+def excursions():
+    time = np.arange(0.0, 100.5e-9, 0.5e-9)
+    top_p = np.full(time.shape, 0.9)
+    top_n = np.full(time.shape, 0.9)
+    top_p[np.isclose(time, 21e-9, rtol=0, atol=1e-12)] = 2.1           # inside the window of the start at 20 ns
+    top_n[np.isclose(time, 62e-9, rtol=0, atol=1e-12)] = -0.25         # inside the window of the start at 60 ns
+    top_p[np.isclose(time, 40e-9, rtol=0, atol=1e-12)] = 3.0           # between windows
+    top_n[np.isclose(time, 58.5e-9, rtol=0, atol=1e-12)] = -1.0        # 1.5 ns before a start
+    return time, top_p, top_n
+
+
+def test_extremes_come_from_the_windows_only():
+    time, top_p, top_n = excursions()
+    assert plate_extremes(time, [top_p, top_n], [20e-9, 60e-9]) == pytest.approx((-0.25, 2.1))
+    assert plate_extremes(time, [top_p, top_n], [60e-9, 20e-9]) == pytest.approx((-0.25, 2.1))
+    assert plate_extremes(time, [top_n, top_p], [20e-9]) == pytest.approx((0.9, 2.1))
+    assert plate_extremes(time, [top_n], [60e-9], before=2e-9) == pytest.approx((-1.0, 0.9))
+
+
+def test_extremes_between_samples_are_interpolated_at_the_ends():
+    time = np.array([0.0, 10e-9, 20e-9])
+    wave = np.array([0.0, 1.0, 2.0])
+    assert plate_extremes(time, [wave], [8e-9], before=1e-9, after=1e-9) == pytest.approx((0.7, 0.9))
+
+
+@pytest.mark.parametrize("starts", [[], [99.5e-9], [0.5e-9]])
+def test_extremes_without_a_whole_window_raise(starts):
+    time, top_p, top_n = excursions()
+    with pytest.raises(MeasureError):
+        plate_extremes(time, [top_p, top_n], starts)
+
+
+def test_extremes_of_a_garbled_plate_raise():
+    time, top_p, top_n = excursions()
+    with pytest.raises(MeasureError):
+        plate_extremes(time, [top_p, top_n[:-1]], [20e-9])
+    with pytest.raises(MeasureError):
+        plate_extremes(time, [], [20e-9])
+    top_p[np.isclose(time, 21e-9, rtol=0, atol=1e-12)] = np.nan
+    with pytest.raises(MeasureError):
+        plate_extremes(time, [top_p], [20e-9])
+
+
+def test_excursion_is_the_worse_rail():
+    assert rail_excursion(-0.25, 2.1, 0.0, 1.8) == pytest.approx(0.3)
+    assert rail_excursion(-0.4, 2.0, 0.0, 1.8) == pytest.approx(0.4)
+    assert rail_excursion(0.1, 1.75, 0.0, 1.8) == pytest.approx(-0.05)
+    assert rail_excursion(-0.1, 1.8, 0.0, 1.62) == pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("levels", [(2.0, -0.2, 0.0, 1.8), (0.0, 1.0, 1.8, 0.0), (np.nan, 1.0, 0.0, 1.8)])
+def test_excursion_of_bad_levels_raises(levels):
+    with pytest.raises(MeasureError):
+        rail_excursion(*levels)
