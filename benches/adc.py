@@ -97,7 +97,7 @@ def steps(initial, events, ramp=0.1e-9):
     """PWL text that starts at initial and moves to each (time, value) over ramp."""
     text, level = [f"0 {initial:.6g}"], initial
     for time, value in events:
-        text.append(f"{time:.6g} {level:.6g} {time + ramp:.6g} {value:.6g}")
+        text.append(f"{time:.12g} {level:.6g} {time + ramp:.12g} {value:.6g}")
         level = value
     return " ".join(text)
 
@@ -181,7 +181,7 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
         "",
         ".control",
         f"save {' '.join(saved)}",
-        f"tran 1n {stop:.6g} {SAVE_FROM:.6g}",
+        f"tran 1n {stop:.12g} {SAVE_FROM:.12g}",
         f"wrdata conversion.dat {' '.join(saved)}",
         ".endc",
         ".end",

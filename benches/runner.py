@@ -65,11 +65,15 @@ def header_lines(header=None):
 
 def clock_lines(delay=0.0):
     """The bench clock through a kit buffer, from the analog supply's logic twin vddd. A delay
-    holds the clock low that much longer before its first edge."""
+    holds the clock low that much longer before its first edge.
+
+    Times are written to 12 digits, because after a long delay 6 digits would round an
+    edge to the nearest 0.1 ns and merge a PWL ramp into a step.
+    """
     period = CLOCK_PERIOD
     first = FIRST_EDGE + delay
     return [
-        f"vclk clk_src 0 pulse(0 {{vdd}} {first - 50e-12:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {first - 50e-12:.12g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})",
         "xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
     ]
 
@@ -77,7 +81,7 @@ def clock_lines(delay=0.0):
 def reset_line(delay=0.0):
     """rst_src, released between two clock edges; a delay holds it low that much longer."""
     release = RESET_RELEASE + delay
-    return f"vrst rst_src 0 pwl(0 0 {release:.6g} 0 {release + 0.1e-9:.6g} {{vdd}})"
+    return f"vrst rst_src 0 pwl(0 0 {release:.12g} 0 {release + 0.1e-9:.12g} {{vdd}})"
 
 
 def cosim_lines(vdd, model, compiled, delay=0.4e-9):
