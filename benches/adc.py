@@ -29,6 +29,10 @@ NOMINAL_LSB = 2.4 / 1024
 RESET_HOLD = 100e-6
 RESET_DELAY = RESET_HOLD - RESET_RELEASE
 SAVE_FROM = RESET_HOLD - 50e-9
+# Without a maximum step ngspice takes tstep (1 ns) as one, and the quiet reset then costs
+# 100,000 time points (690 s at tt). The clock edges are breakpoints and every step in a
+# conversion is set by the truncation error, so a longer cap only shortens the reset.
+MAXIMUM_STEP = 100e-9
 TRACK_BEFORE = 1e-9           # window about each rise of sample_en
 TRACK_AFTER = 5e-9
 
@@ -181,7 +185,7 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
         "",
         ".control",
         f"save {' '.join(saved)}",
-        f"tran 1n {stop:.12g} {SAVE_FROM:.12g}",
+        f"tran 1n {stop:.12g} {SAVE_FROM:.12g} {MAXIMUM_STEP:.12g}",
         f"wrdata conversion.dat {' '.join(saved)}",
         ".endc",
         ".end",
@@ -282,6 +286,7 @@ def main():
         "trim_bench_residual_mv": extra["transistor_trim_residual_mv"],
         "pretrim_offset_mv": extra["pretrim_offset_mv"],
         "model_offset_mv": parameters["offset_mv"],
+        "model_trimmed_offset_mv": parameters["trimmed_offset_mv"],
         "trim_step_mv": parameters["trim_step_mv"],
         "sampler_gain": parameters["sampler_gain"],
         "sampler_delay_ns": parameters["sampler_delay_ns"],

@@ -217,6 +217,8 @@ def block_parameters(folder, vdd, vref, temperature, gains):
     offset, step, residual, code, measured = comparator_trim(folder, vdd)
     parameters["offset_mv"] = offset
     parameters["trim_step_mv"] = step
+    parameters["trimmed_code"] = code
+    parameters["trimmed_offset_mv"] = -residual
     parameters["noise_mv"] = comparator_noise(folder)
     parameters["decision_time_ns"], parameters["regeneration_tau_ns"] = decision_times(folder)
 

@@ -35,6 +35,8 @@ module flensar_adc_model (
     real weight_n_lsb = 1.0 / 512.0;
     real offset_mv = 0.0;               // input-referred, before trim
     real trim_step_mv = 2.0;
+    real trimmed_code = -1.0;           // trim code at which trimmed_offset_mv was measured
+    real trimmed_offset_mv = 0.0;
     real noise_mv = 0.0;                // comparator noise, rms
     real noise_on = 1.0;
     real seed = 1.0;
@@ -64,6 +66,8 @@ module flensar_adc_model (
         else if (name == "weight_n_lsb")        weight_n_lsb = value;
         else if (name == "offset_mv")           offset_mv = value;
         else if (name == "trim_step_mv")        trim_step_mv = value;
+        else if (name == "trimmed_code")        trimmed_code = value;
+        else if (name == "trimmed_offset_mv")   trimmed_offset_mv = value;
         else if (name == "noise_mv")            noise_mv = value;
         else if (name == "noise_on")            noise_on = value;
         else if (name == "seed")                seed = value;
@@ -125,7 +129,7 @@ module flensar_adc_model (
 
     flensar_comparator_model comparator (
         .vdiff, .clk, .cmp_en, .trim_sign, .trim_mag, .trim_half,
-        .offset_mv, .trim_step_mv, .noise_mv, .noise_on, .seed,
+        .offset_mv, .trim_step_mv, .trimmed_code, .trimmed_offset_mv, .noise_mv, .noise_on, .seed,
         .decision_time_ns, .regeneration_tau_ns, .cmp
     );
 

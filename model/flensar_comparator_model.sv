@@ -11,6 +11,8 @@ module flensar_comparator_model (
     input  logic       trim_half,
     input  real        offset_mv,
     input  real        trim_step_mv,
+    input  real        trimmed_code,       // code whose offset was measured, or -1
+    input  real        trimmed_offset_mv,  // offset at that code
     input  real        noise_mv,
     input  real        noise_on,
     input  real        seed,
@@ -45,6 +47,15 @@ module flensar_comparator_model (
         trim_shift = (trim_sign ? 1.0 : -1.0) * (real'(trim_mag) - 0.5 * real'(trim_half)) * trim_step_mv * 1e-3;
     endfunction
 
+    // The trim elements are not equal steps, so at the code whose offset was measured the
+    // measured value replaces the one that the average step gives.
+    function automatic real trimmed_offset();
+        if (trimmed_code >= 0.0 && trim_half == 1'b0 && {trim_sign, trim_mag} == 5'($rtoi(trimmed_code)))
+            trimmed_offset = trimmed_offset_mv * 1e-3;
+        else
+            trimmed_offset = offset_mv * 1e-3 - trim_shift();
+    endfunction
+
     function automatic real decision_delay(input real overdrive);
         real magnitude;
         magnitude = (overdrive < 0.0) ? -overdrive : overdrive;
@@ -62,7 +73,7 @@ module flensar_comparator_model (
 
     always @(negedge clk) begin
         if (cmp_en === 1'b1) begin
-            overdrive = vdiff + offset_mv * 1e-3 - trim_shift();
+            overdrive = vdiff + trimmed_offset();
             if (noise_on != 0.0)
                 overdrive += real'($dist_normal(random_state, 0, 1_000_000)) * 1e-6 * noise_mv * 1e-3;
             delay = decision_delay(overdrive);

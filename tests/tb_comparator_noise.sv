@@ -20,7 +20,7 @@ module tb_comparator_noise;
 
     flensar_comparator_model comparator (
         .vdiff, .clk, .cmp_en, .trim_sign(1'b0), .trim_mag(4'd0), .trim_half(1'b0),
-        .offset_mv, .trim_step_mv(2.0), .noise_mv, .noise_on(1.0), .seed,
+        .offset_mv, .trim_step_mv(2.0), .trimmed_code(-1.0), .trimmed_offset_mv(0.0), .noise_mv, .noise_on(1.0), .seed,
         .decision_time_ns(2.0), .regeneration_tau_ns(0.0), .cmp
     );
 

@@ -95,6 +95,27 @@ def test_sampler_error_reaches_the_code(compiled, tmp_path):
     assert codes == [reference_code(value, ideal_weights()) for value in sampled]
 
 
+def test_sampler_offset_reaches_the_code(compiled, tmp_path):
+    inputs = [600.7, -600.7, 1000.3, -2.0]
+    _, codes = convert(compiled, tmp_path, {"sampler_offset_mv": 3.5}, inputs)
+    assert codes == [reference_code(value + 3.5, ideal_weights()) for value in inputs]
+
+
+@pytest.mark.parametrize("trimmed_mv", [1.9, -1.9])
+def test_measured_offset_replaces_the_step_at_its_code(compiled, tmp_path, trimmed_mv):
+    inputs = [600.7, -600.7, 1000.3, -2.0, 0.5]
+    base = {"offset_mv": 4.8, "trim_step_mv": 2.0, "noise_on": 0}
+    trim, stepped = convert(compiled, tmp_path, base, inputs)
+    assert trim == 0b10010
+    # the average step leaves 4.8 - 2 * 2.0 = 0.8 mV
+    assert stepped == [reference_code(value + 0.8, ideal_weights()) for value in inputs]
+    trim, codes = convert(compiled, tmp_path, base | {"trimmed_code": 0b10010, "trimmed_offset_mv": trimmed_mv}, inputs)
+    assert trim == 0b10010
+    assert codes == [reference_code(value + trimmed_mv, ideal_weights()) for value in inputs]
+    trim, codes = convert(compiled, tmp_path, base | {"trimmed_code": 0b00010, "trimmed_offset_mv": trimmed_mv}, inputs)
+    assert codes == stepped
+
+
 @pytest.mark.parametrize("offset_mv, step_mv, code", [(4.8, 2.0, 0b10010), (-7.3, 2.0, 0b00100), (0.5, 1.25, 0b10000),
                                                       (-40.0, 2.0, 0b01111)])
 def test_trim_lands_on_the_rounded_code(compiled, tmp_path, offset_mv, step_mv, code):
