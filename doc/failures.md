@@ -346,3 +346,50 @@ benches/parameters.py, nominal_header), and the sample's offset and trim step st
 own trim run. The CI runs, which have no mismatch, run the same deck as before. Sample 2's
 decision deck, run again by hand on that sample's folder with the fix (comparator extracted), gave
 1.07 ns.
+
+## Sampling switches tracking through reset
+
+The controller reset sample_en to 1, so both bootstrap switches tracked for as long as rst_n was
+low. In track the boost capacitor is only drained, so a long reset leaves the boosted gate near
+vdd - |Vtp|, and with a large input held through reset the plates then start the trim away from
+vcm. Every bench released reset after 12 ns, so none could show it. sample_en is now cleared by
+rst_n itself and set again on the edge that ends the synchroniser, so the switches hold (and the
+boost capacitor recharges) through reset and cycles 0 and 1 after the release are a fresh track.
+The schedule after the release is unchanged.
+
+The reset test now checks sample_en at every check while rst_n is low, including 20 cycles with
+the clock stopped, under the project rows reset_values and reset_holds_switches. With the old
+reset value (the fault reset_tracks) it gives 15 wrong reset values and 40 checks with sample_en
+high (`signoff sim signoff/flensar.toml controller_reset`), and 0 and 0 with the fix.
+
+The adc bench now holds rst_n low for 100 us with +90% of full scale on the input and the clock
+stopped. At tt the top plates' common mode at the first trim strobe is 8.1 mV below vcm and the
+trim code is 1, as in the trim bench (`signoff sim signoff/flensar.toml adc --corner tt`,
+schematic with the extracted comparator).
+
+## Whole-circuit deck cost and edge rounding after a long reset
+
+Two problems came with the 100 us reset in the adc bench. The deck wrote times with six
+significant digits, which after 100 us rounds an edge to 0.1 ns and merged the release of rst_n
+into a step at the same instant. Times are now written to 12 digits. Without a maximum step
+ngspice also took tstep (1 ns) as one, so the quiet reset cost 100,025 time points and 690 s at tt
+on its own, and the conversion run took 950 s. The deck now caps the step at 100 ns. The reset
+then costs 1,035 time points and 8 s, the conversion run takes 245 s, and the codes, trim code and
+driver delay are the same, power differs by 0.02% and the plates' common mode by 0.015 mV (runs of
+the adc bench at tt with either cap, and the reset alone by hand in a copy of the run folder).
+
+## Model missed the trim step at the code in use
+
+The adc bench now runs the model with the model bench's whole parameter set (sampler gain, delay,
+distortion and offset included). At tt the trim bench measures 1.100 mV before trim, an average
+step of 1.928 mV over the full code and -1.060 mV after trim at code 1. The model took the
+residual from the average step and so put the threshold at -0.828 mV, 0.23 mV from the
+transistors. The sampler bench's own offset at tt is 0.3 uV, so it is not the cause. The model now
+takes the offset that the trim bench measured at its final code whenever the model's search
+lands on that code (parameters trimmed_code and trimmed_offset_mv).
+
+The eight codes of the transistors and the model then agree except the top one, 973 against 972
+(adc bench at tt). A sweep of the model's input about each of the eight levels, used only to see
+how close each code is to a boundary, shows that the model would give all eight of the
+transistors' codes with a further 0.1 to 0.2 mV at its input, so the top code is a near tie.
+What is left was not traced further.
