@@ -388,8 +388,18 @@ transistors. The sampler bench's own offset at tt is 0.3 uV, so it is not the ca
 takes the offset that the trim bench measured at its final code whenever the model's search
 lands on that code (parameters trimmed_code and trimmed_offset_mv).
 
-The eight codes of the transistors and the model then agree except the top one, 973 against 972
-(adc bench at tt). A sweep of the model's input about each of the eight levels, used only to see
-how close each code is to a boundary, shows that the model would give all eight of the
-transistors' codes with a further 0.1 to 0.2 mV at its input, so the top code is a near tie.
-What is left was not traced further.
+At slow_cold the same runs give 0.940 mV before trim, a 1.235 mV step and -0.420 mV after trim at
+code 1, where the average step gives -0.295 mV.
+
+The eight codes of the transistors and the model then agree except one at each corner (adc bench,
+schematic with the extracted comparator):
+
+| Corner | Input (mV) | Transistors | Model | Model input that gives all eight codes |
+|---|---|---|---|---|
+| tt | +1065.0 | 973 | 972 | 0.1 to 0.2 mV higher |
+| slow_cold | +152.5 | 578 | 577 | 0.1 to 0.45 mV higher |
+
+The last column comes from a sweep of the model's input about each level, used only to see how
+close each code is to a boundary, and sets no parameter. The model still lacks a small positive
+offset of this size. The first strobe after the two idle sampling cycles decides D9 alone and
+cannot move these levels, and its source was not traced further.
