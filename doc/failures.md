@@ -398,8 +398,11 @@ schematic with the extracted comparator):
 |---|---|---|---|---|
 | tt | +1065.0 | 973 | 972 | 0.1 to 0.2 mV higher |
 | slow_cold | +152.5 | 578 | 577 | 0.1 to 0.45 mV higher |
+| fast_hot | -1062.3 | 50 | 51 | 0.25 to 0.35 mV lower |
 
 The last column comes from a sweep of the model's input about each level, used only to see how
-close each code is to a boundary, and sets no parameter. The model still lacks a small positive
-offset of this size. The first strobe after the two idle sampling cycles decides D9 alone and
-cannot move these levels, and its source was not traced further.
+close each code is to a boundary, and sets no parameter. What the model still lacks is a few tenths
+of a mV (about 0.1 LSB) and changes sign between corners, so it is not one fixed offset. The first
+strobe after the two idle sampling cycles decides D9 alone and cannot move these levels. Its source
+was not traced further. At fast_hot the trim code is 0 with 1.220 mV before trim on a 2.424 mV
+step, 8 uV past the rounding boundary, as in the earlier tie.
