@@ -35,6 +35,8 @@ module flensar_adc_model (
     real weight_n_lsb = 1.0 / 512.0;
     real offset_mv = 0.0;               // input-referred, before trim
     real trim_step_mv = 2.0;
+    real trimmed_code = -1.0;           // trim code at which trimmed_offset_mv was measured
+    real trimmed_offset_mv = 0.0;
     real noise_mv = 0.0;                // comparator noise, rms
     real noise_on = 1.0;
     real seed = 1.0;
@@ -42,6 +44,7 @@ module flensar_adc_model (
     real regeneration_tau_ns = 0.0;
     real sampler_gain = 1.0;
     real sampler_delay_ns = 0.0;        // after the rising edge that lowers sample_en
+    real sampler_offset_mv = 0.0;       // held plate difference at zero input
     real sampler_c2 = 0.0;              // 1/V
     real sampler_c3 = 0.0;              // 1/V^2
     real sampler_noise_mv = 0.0;        // kT/C and the sampler's residual, rms
@@ -63,6 +66,8 @@ module flensar_adc_model (
         else if (name == "weight_n_lsb")        weight_n_lsb = value;
         else if (name == "offset_mv")           offset_mv = value;
         else if (name == "trim_step_mv")        trim_step_mv = value;
+        else if (name == "trimmed_code")        trimmed_code = value;
+        else if (name == "trimmed_offset_mv")   trimmed_offset_mv = value;
         else if (name == "noise_mv")            noise_mv = value;
         else if (name == "noise_on")            noise_on = value;
         else if (name == "seed")                seed = value;
@@ -70,6 +75,7 @@ module flensar_adc_model (
         else if (name == "regeneration_tau_ns") regeneration_tau_ns = value;
         else if (name == "sampler_gain")        sampler_gain = value;
         else if (name == "sampler_delay_ns")    sampler_delay_ns = value;
+        else if (name == "sampler_offset_mv")   sampler_offset_mv = value;
         else if (name == "sampler_c2")          sampler_c2 = value;
         else if (name == "sampler_c3")          sampler_c3 = value;
         else if (name == "sampler_noise_mv")    sampler_noise_mv = value;
@@ -123,7 +129,7 @@ module flensar_adc_model (
 
     flensar_comparator_model comparator (
         .vdiff, .clk, .cmp_en, .trim_sign, .trim_mag, .trim_half,
-        .offset_mv, .trim_step_mv, .noise_mv, .noise_on, .seed,
+        .offset_mv, .trim_step_mv, .trimmed_code, .trimmed_offset_mv, .noise_mv, .noise_on, .seed,
         .decision_time_ns, .regeneration_tau_ns, .cmp
     );
 
@@ -133,9 +139,9 @@ module flensar_adc_model (
     );
 
     // SAMPLER
-    // vs = sampler_gain v + sampler_c2 v^2 + sampler_c3 v^3 on the input difference v
+    // vs = sampler_offset + sampler_gain v + sampler_c2 v^2 + sampler_c3 v^3 on the input difference v
     function automatic real sampled(input real v);
-        sampled = sampler_gain * v + sampler_c2 * v * v + sampler_c3 * v * v * v;
+        sampled = sampler_offset_mv * 1e-3 + sampler_gain * v + sampler_c2 * v * v + sampler_c3 * v * v * v;
     endfunction
 
     integer sampler_state = 0;
