@@ -63,16 +63,19 @@ xbon outn vss vss vdd vdd outn_load sky130_fd_sc_hd__buf_2
 .option method=trap
 .control
 save v(clk) v(sample) v(top_p) v(top_n) v(in_p) v(in_n) v(vdd) v(vss)
-+ v(xsw_p.g) v(xsw_p.bt) v(xsw_p.bb) v(xsw_p.x) v(xsw_p.gp) v(xsw_p.sample_n) v(xsw_p.bot_en)
-+ v(xsw_n.g) v(xsw_n.bt) v(xsw_n.bb) v(xsw_n.x) v(xsw_n.gp) v(xsw_n.sample_n) v(xsw_n.bot_en)
++ v(xsw_p.g) v(xsw_p.bt) v(xsw_p.bb) v(xsw_p.x) v(xsw_p.gp) v(xsw_p.sample_n) v(xsw_p.bot_en) v(xsw_p.sample_d)
++ v(xsw_n.g) v(xsw_n.bt) v(xsw_n.bb) v(xsw_n.x) v(xsw_n.gp) v(xsw_n.sample_n) v(xsw_n.bot_en) v(xsw_n.sample_d)
 tran 1n $&stop
 wrdata sampler.txt v(clk) v(sample) v(top_p,top_n)
 echo "$&tone $&amplitude" > sampler_tone.txt
 
 * OXIDE STRESS
 * Largest gate-source, gate-drain and drain-source magnitude of each device
-* that sees a boosted node, one line a device and side.
-echo "side device gate_source gate_drain drain_source" > sampler_oxide.txt
+* that sees a boosted node or the bottom plate's enable, one line a device
+* and side, with its oxide (thin for the 1.8 V devices, thick for g5v0d10v5).
+echo "side device oxide gate_source gate_drain drain_source" > sampler_oxide.txt
+let supply = vecmax(v(vdd))
+echo "supply $&supply" >> sampler_oxide.txt
 foreach side p n
   let input = v(in_{$side})
   let plate = v(top_{$side})
@@ -83,6 +86,7 @@ foreach side p n
   let gp = v(xsw_{$side}.gp)
   let sn = v(xsw_{$side}.sample_n)
   let en = v(xsw_{$side}.bot_en)
+  let sd = v(xsw_{$side}.sample_d)
   let smp = v(sample)
   let hi = v(vdd)
   let lo = v(vss)
@@ -90,43 +94,47 @@ foreach side p n
   let gs = vecmax(abs(g - input))
   let gd = vecmax(abs(g - plate))
   let ds = vecmax(abs(plate - input))
-  echo "$side Msw $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Msw thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(g - input))
   let gd = vecmax(abs(g - bb))
   let ds = vecmax(abs(bb - input))
-  echo "$side Min $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Min thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(x - bt))
   let gd = vecmax(abs(x - g))
   let ds = vecmax(abs(g - bt))
-  echo "$side Mpass $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mpass thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(g - hi))
   let gd = vecmax(abs(g - bt))
   let ds = vecmax(abs(bt - hi))
-  echo "$side Mchg $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mchg thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(hi - gp))
   let gd = vecmax(abs(hi - g))
   let ds = vecmax(abs(g - gp))
-  echo "$side Mgp $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mgp thick $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(sn - lo))
   let gd = vecmax(abs(sn - gp))
   let ds = vecmax(abs(gp - lo))
-  echo "$side Mgd $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mgd thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(en - lo))
   let gd = vecmax(abs(en - bb))
   let ds = vecmax(abs(bb - lo))
-  echo "$side Mbot $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mbot thin $&gs $&gd $&ds" >> sampler_oxide.txt
+  let gs = vecmax(abs(sd - lo))
+  let gd = vecmax(abs(sd - en))
+  let ds = vecmax(abs(en - lo))
+  echo "$side Mna_bot thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(smp - bb))
   let gd = vecmax(abs(smp - x))
   let ds = vecmax(abs(x - bb))
-  echo "$side Mxs $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mxs thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(g - bb))
   let gd = vecmax(abs(g - x))
   let ds = vecmax(abs(x - bb))
-  echo "$side Mxa $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mxa thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(smp - hi))
   let gd = vecmax(abs(smp - x))
   let ds = vecmax(abs(x - hi))
-  echo "$side Mxu $&gs $&gd $&ds" >> sampler_oxide.txt
+  echo "$side Mxu thin $&gs $&gd $&ds" >> sampler_oxide.txt
 
   let dip = vecmin(bb)
   echo "$side bottom $&dip" >> sampler_oxide.txt

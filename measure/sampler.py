@@ -13,6 +13,12 @@ SETTLING = 1                  # leading conversions that only settle the plates
 EDGE_TOLERANCE = 10e-12       # s, largest departure of an opening edge from its uniform grid
 MINIMUM_SAMPLES = 16
 
+# DEVICE RATINGS (V)
+RATINGS = {
+    "thin": 1.95,             # the kit's documented range of its 1.8 V devices
+    "thick": 5.0,             # g5v0d10v5 gate oxide
+}
+
 
 def _vector(name, values):
     values = np.asarray(values, dtype=float)
@@ -140,45 +146,71 @@ def read_tone(path):
 
 
 def oxide_stress(path):
-    """Worst terminal voltages of each switch device over both sides, and the bottom-plate minimum."""
+    """Worst terminal voltages of each switch device over both sides, the bottom-plate minimum and the supply."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    devices, bottom = {}, []
+    devices, bottom, supply = {}, [], []
     for line in lines[1:]:
         fields = line.split()
         try:
-            if len(fields) == 5:
-                side, device, *values = fields
-                worst = devices.setdefault(device, {"vgs": (0.0, ""), "vgd": (0.0, ""), "vds": (0.0, "")})
+            if len(fields) == 6:
+                side, device, oxide, *values = fields
+                if oxide not in RATINGS:
+                    raise ValueError
+                worst = devices.setdefault(device, {"oxide": oxide, "vgs": (0.0, ""), "vgd": (0.0, ""),
+                                                    "vds": (0.0, "")})
+                if worst["oxide"] != oxide:
+                    raise ValueError
                 for key, value in zip(("vgs", "vgd", "vds"), map(float, values)):
                     if value > worst[key][0]:
                         worst[key] = (value, side)
             elif len(fields) == 3 and fields[1] == "bottom":
                 bottom.append(float(fields[2]))
+            elif len(fields) == 2 and fields[0] == "supply":
+                supply.append(float(fields[1]))
             else:
                 raise ValueError
         except ValueError:
             raise MeasureError(f"{path}: cannot read the line '{line}'") from None
     if not devices or len(bottom) != 2:
         raise MeasureError(f"{path} lacks devices or the bottom plates of both sides")
-    return devices, min(bottom)
+    if len(supply) != 1 or not supply[0] > 0:
+        raise MeasureError(f"{path} must give the supply once")
+    return devices, min(bottom), supply[0]
 
 
-def oxide_figures(devices, bottom):
+def rating(oxide, supply):
+    """Largest terminal voltage allowed on a device of this oxide at this supply."""
+    try:
+        limit = RATINGS[oxide]
+    except KeyError:
+        raise MeasureError(f"no rating for oxide {oxide!r}") from None
+    # A 1.8 V device at a supply above its own range is held to the supply.
+    return max(limit, supply) if oxide == "thin" else limit
+
+
+def oxide_figures(devices, bottom, supply):
     figures, worst = {}, {}
+    excess = (-np.inf, "")
     for device, stress in devices.items():
-        for key, (value, side) in stress.items():
+        limit = rating(stress["oxide"], supply)
+        for key in ("vgs", "vgd", "vds"):
+            value, side = stress[key]
             figures[f"{device.lower()}_{key}_max_v"] = value
             if value > worst.get(key, (-1.0, ""))[0]:
                 worst[key] = (value, f"{device}, side {side}")
+            if value - limit > excess[0]:
+                excess = (value - limit, f"{device} ({stress['oxide']} oxide, {limit:.2f} V), side {side}")
     figures["oxide_vgs_max_v"] = worst["vgs"][0]
     figures["oxide_vgd_max_v"] = worst["vgd"][0]
     figures["vds_max_v"] = worst["vds"][0]
     figures["boost_bottom_dip_mv"] = -bottom * 1e3
+    figures["rating_excess_mv"] = excess[0] * 1e3
     names = {"vgs": "gate-source", "vgd": "gate-drain", "vds": "drain-source"}
     notes = [f"worst {names[key]} voltage on {where}" for key, (value, where) in worst.items()]
+    notes.append(f"least margin to the rating on {excess[1]}")
     return figures, notes
 
 

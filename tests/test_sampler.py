@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.sampler import (NAMES, fit_samples, main, opening_edges, oxide_figures, oxide_stress, read_tone,
+from measure.sampler import (NAMES, fit_samples, main, opening_edges, oxide_figures, oxide_stress, rating, read_tone,
                              sampler_parameters)
 from measure.waveform import MeasureError
 
@@ -154,20 +154,25 @@ def test_tone_file_must_hold_two_numbers(tmp_path):
 
 # OXIDE STRESS
 
-OXIDE = """side device gate_source gate_drain drain_source
-p Msw 1.9 1.85 1.1
-p Mgp 0.6 1.45 1.9
-n Msw 1.95 1.80 1.0
-n Mgp 0.5 1.50 2.1
+OXIDE = """side device oxide gate_source gate_drain drain_source
+supply 1.8
+p Msw thin 1.9 1.85 1.1
+p Mgp thick 0.6 1.45 1.9
+n Msw thin 1.95 1.80 1.0
+n Mgp thick 0.5 1.50 2.1
 p bottom -0.12
 n bottom -0.25
 """
 
 
-def test_oxide_worst_device_and_side(tmp_path):
+def oxide_file(tmp_path, text):
     path = tmp_path / "sampler_oxide.txt"
-    path.write_text(OXIDE)
-    figures, notes = oxide_figures(*oxide_stress(path))
+    path.write_text(text)
+    return path
+
+
+def test_oxide_worst_device_and_side(tmp_path):
+    figures, notes = oxide_figures(*oxide_stress(oxide_file(tmp_path, OXIDE)))
     assert figures["oxide_vgs_max_v"] == pytest.approx(1.95)
     assert figures["oxide_vgd_max_v"] == pytest.approx(1.85)
     assert figures["vds_max_v"] == pytest.approx(2.1)
@@ -177,13 +182,70 @@ def test_oxide_worst_device_and_side(tmp_path):
     assert "worst drain-source voltage on Mgp, side n" in notes
 
 
-@pytest.mark.parametrize("text", [OXIDE.replace("1.85", "high"), OXIDE.replace("n bottom -0.25\n", ""),
-                                  OXIDE + "p Msw 1.0\n", ""])
-def test_garbled_oxide_file_fails(tmp_path, text):
-    path = tmp_path / "sampler_oxide.txt"
-    path.write_text(text)
+# RATING EXCESS
+
+def test_thin_device_at_its_rating_has_no_excess(tmp_path):
+    figures, notes = oxide_figures(*oxide_stress(oxide_file(tmp_path, OXIDE)))
+    # Msw at 1.95 V is the closest; Mgp's 2.1 V is thick oxide and far inside 5 V.
+    assert figures["rating_excess_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert "least margin to the rating on Msw (thin oxide, 1.95 V), side n" in notes
+
+
+@pytest.mark.parametrize("first, second", [("1.97", "1.90"), ("1.90", "1.97")])
+def test_worst_excess_is_taken_in_either_order(tmp_path, first, second):
+    text = OXIDE.replace("p Msw thin 1.9 ", f"p Msw thin {first} ")
+    text = text.replace("n Msw thin 1.95 ", f"n Msw thin {second} ")
+    figures, notes = oxide_figures(*oxide_stress(oxide_file(tmp_path, text)))
+    assert figures["rating_excess_mv"] == pytest.approx(20.0)
+    side = "p" if first == "1.97" else "n"
+    assert f"least margin to the rating on Msw (thin oxide, 1.95 V), side {side}" in notes
+
+
+def test_margin_prints_as_negative_excess(tmp_path):
+    text = OXIDE.replace("n Msw thin 1.95 1.80", "n Msw thin 1.85 1.80")
+    figures, _ = oxide_figures(*oxide_stress(oxide_file(tmp_path, text)))
+    assert figures["rating_excess_mv"] == pytest.approx(-50.0)
+
+
+def test_supply_above_the_rating_becomes_the_rating(tmp_path):
+    text = OXIDE.replace("supply 1.8", "supply 1.98").replace("p Msw thin 1.9 1.85", "p Msw thin 1.9 2.00")
+    figures, notes = oxide_figures(*oxide_stress(oxide_file(tmp_path, text)))
+    assert figures["rating_excess_mv"] == pytest.approx(20.0)
+    assert "least margin to the rating on Msw (thin oxide, 1.98 V), side p" in notes
+
+
+def test_thick_device_is_held_to_its_own_rating(tmp_path):
+    text = OXIDE.replace("n Mgp thick 0.5 1.50 2.1", "n Mgp thick 0.5 1.50 5.3")
+    figures, notes = oxide_figures(*oxide_stress(oxide_file(tmp_path, text)))
+    assert figures["rating_excess_mv"] == pytest.approx(300.0)
+    assert "least margin to the rating on Mgp (thick oxide, 5.00 V), side n" in notes
+
+
+def test_thin_rating_follows_the_supply_only_upwards():
+    assert rating("thin", 1.62) == pytest.approx(1.95)
+    assert rating("thin", 1.98) == pytest.approx(1.98)
+    assert rating("thick", 1.98) == pytest.approx(5.0)
     with pytest.raises(MeasureError):
-        oxide_stress(path)
+        rating("medium", 1.8)
+
+
+GARBLED = [
+    OXIDE.replace("1.85", "high"),
+    OXIDE.replace("n bottom -0.25\n", ""),
+    OXIDE + "p Msw thin 1.0\n",
+    "",
+    OXIDE.replace("supply 1.8\n", ""),
+    OXIDE + "supply 1.8\n",
+    OXIDE.replace("p Msw thin", "p Msw medium"),
+    OXIDE.replace("n Mgp thick", "n Mgp thin"),
+    OXIDE.replace("p Msw thin 1.9 1.85 1.1", "p Msw 1.9 1.85 1.1"),
+]
+
+
+@pytest.mark.parametrize("text", GARBLED)
+def test_garbled_oxide_file_fails(tmp_path, text):
+    with pytest.raises(MeasureError):
+        oxide_stress(oxide_file(tmp_path, text))
 
 
 def test_missing_run_files_fail(tmp_path, monkeypatch):

@@ -19,10 +19,15 @@ T {Drives the gate pull-down
 Mgd for a fast turn-off.} 180 -25 0 0 0.2 0.2 {}
 T {Long L, delays the
 Mbot enable.} 420 -25 0 0 0.2 0.2 {}
-T {Long L, delays the
-Mbot enable.} 660 -25 0 0 0.2 0.2 {}
+T {Long L, delays the Mbot enable.
+Cdelay (about 35 fF) holds sample_d
+within 0.1 V of the rails against the
+Miller kick of both stages, so the
+NOR stays inside its rating.} 660 -65 0 0 0.2 0.2 {}
 T {Both inputs on sample_d, so Mbot
-turns off late as well as on.} 960 -25 0 0 0.2 0.2 {}
+turns off late as well as on. Pull-ups
+2 um, so bb rising under Mbot lifts
+bot_en no more than 0.1 V above vdd.} 960 -45 0 0 0.2 0.2 {}
 T {Each 17 um by 17 um, about 1.2 pF in all,
 for a boosted Vgs of about 0.9 vdd.} 1300 -30 0 0 0.2 0.2 {}
 T {Recharges Cboost to vdd in hold,
@@ -32,14 +37,17 @@ holds it through the charge sharing.} 1620 350 0 0 0.2 0.2 {}
 T {Joins bt to g, which rises
 in about 0.25 ns. Well on bt.} 1740 60 0 0 0.2 0.2 {}
 T {Holds Mpass off in hold.} 2360 -200 0 0 0.2 0.2 {}
-T {Starts Mpass at the
-start of tracking.} 2220 100 0 0 0.2 0.2 {}
+T {Starts Mpass at the start of tracking.
+Weak, so bt shares its charge with g
+slowly enough for Mbot to hold bb
+near ground (dip 0.16 V at 1 um).} 2220 100 0 0 0.2 0.2 {}
 T {Keeps the Mpass gate drive
 at vdd while vin is high.} 2500 100 0 0 0.2 0.2 {}
 T {Lifts the bottom plate to vin,
 scaled with Msw.} 2620 270 0 0 0.2 0.2 {}
-T {Gate at vdd keeps Mgd within vdd while g is
-boosted. Wide, so g follows gp down at turn-off.} 2880 380 0 0 0.2 0.2 {}
+T {Thick oxide. Mgd grounds gp while g is still boosted,
+so for some tens of ps its drain-source reaches 2.5 V.
+16 um at L 0.5 so that g still falls in about 0.2 ns.} 2880 370 0 0 0.2 0.2 {}
 T {Pulls g down in about
 0.12 ns, scaled with Msw.} 2880 490 0 0 0.2 0.2 {}
 T {W for 0.42 ns into the array at vin = 1.5 V,
@@ -105,6 +113,8 @@ N 920 100 920 250 {lab=sample_d}
 N 920 250 920 310 {lab=sample_d}
 N 920 310 960 310 {lab=sample_d}
 N 740 250 920 250 {lab=sample_d}
+N 880 250 880 260 {lab=sample_d}
+N 880 320 880 390 {lab=vss}
 N 1160 190 1200 190 {lab=sample_d}
 N 1160 190 1160 310 {lab=sample_d}
 N 1160 310 1200 310 {lab=sample_d}
@@ -242,7 +252,7 @@ spiceprefix=X
 C {devices/lab_wire.sym} 500 250 0 1 {name=l2 sig_type=std_logic lab=sample_d1}
 C {sky130_fd_pr/pfet_01v8.sym} 720 190 0 0 {name=Mp_dl2
 L=0.5
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -256,7 +266,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 720 310 0 0 {name=Mn_dl2
 L=0.5
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -269,9 +279,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 740 250 0 1 {name=l3 sig_type=std_logic lab=sample_d}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 290 0 0 {name=Cdelay model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 100 0 0 {name=Mpa_bot
 L=0.15
-W=0.84
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,7 +296,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1220 190 0 0 {name=Mpb_bot
 L=0.15
-W=0.84
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -393,8 +404,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2180 60 0 0 {name=Mxs
-L=0.15
-W=1
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -441,9 +452,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2720 240 2 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2680 420 0 0 {name=Mgp
-L=0.15
-W=8
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2680 420 0 0 {name=Mgp
+L=0.5
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -452,7 +463,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2680 520 0 0 {name=Mgd
