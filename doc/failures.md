@@ -346,3 +346,78 @@ benches/parameters.py, nominal_header), and the sample's offset and trim step st
 own trim run. The CI runs, which have no mismatch, run the same deck as before. Sample 2's
 decision deck, run again by hand on that sample's folder with the fix (comparator extracted), gave
 1.07 ns.
+
+## Bootstrap switch rating, second round (open at fast_hot)
+
+The sampler bench now prints rating_excess_mv, the largest terminal voltage of any switch device
+less that device's rating, and the project row sampler_rating_excess holds it at 0. A 1.8 V device
+is rated 1.95 V, or the corner's supply where that is higher (1.98 V at fast_hot), and a g5v0d10v5
+device 5.0 V. The bench also lists Mna_bot, one of the two NOR pull-downs on bot_en, whose gate
+(sample_d) and drain (bot_en) the old list did not cover.
+
+The first step made Mgp a thick-oxide device (16 um, L 0.5) and widened the NOR pull-ups to 2 um.
+In a six-sample copy of the sampler deck at tt every thin device stayed within 1.92 V, but the new
+Mna_bot line showed 2.04 V gate-drain, because the long-L inverter that drives sample_d kicks it
+0.22 V past either rail through its own gate-drain capacitance at each edge of sample_d1. The
+attempts on that, each in the same six-sample deck at tt:
+
+1. The second delay stage twice as wide: Mna_bot 2.00 V.
+2. The second delay stage in thick oxide: 1.98 V.
+3. As 1 with a 4 um by 4 um MIM (Cdelay, about 35 fF) from sample_d to vss: 1.92 V, and every
+   thin device within 1.92 V.
+
+With Mxs at 0.42 um and L 0.5 as well (below), the whole sampler bench (`signoff sim
+signoff/flensar.toml sampler`, schematic) gave:
+
+| Corner | Worst thin device | Rating | Excess | Mgp drain-source (thick) | SNDR |
+|---|---|---|---|---|---|
+| tt | 1.888 V, Mpass gate-drain | 1.95 V | -62.1 mV | 2.63 V | 88.4 dB |
+| slow_cold | 1.707 V, Mgd gate-source | 1.95 V | -243.0 mV | 2.61 V | 85.5 dB |
+| fast_hot | 2.075 V, Mna_bot gate-drain | 1.98 V | 95.5 mV | 2.65 V | 90.2 dB |
+
+The switches bench gave sampler_time_constant of 0.249, 0.324 and 0.196 ns at tt, slow_cold and
+fast_hot (0.246, 0.320 and 0.194 ns before).
+
+At fast_hot several nodes still ring 50 to 100 mV past the rails at the switching edges: the
+Miller kick of sample_n when sample rises (Mgd 2.05 V), bot_en lifted above vdd while Min raises
+bb against Mbot at the start of tracking (Mbot and Mna_bot 2.06 to 2.08 V), gp and g pushed below
+ground when sample_n falls, and bb pulled below ground while bt shares its charge with g. The
+attempts on that, each in a six-sample copy of the sampler deck at fast_hot:
+
+1. Thick Mgp alone with 2 um NOR pull-ups: worst thin device 2.10 V (Mxu drain-source, x at
+   -0.12 V), bottom-plate dip 156 mV.
+2. As 1 with Mxs, Mxu and Mchg in thick oxide: the slower Mxu left Mpass on while g fell, and bb
+   dipped 0.30 V at each turn-off.
+3. As 2 with Mbot (16 um) and the NOR pull-downs in thick oxide: dip 0.37 V and bot_en 0.23 V
+   above vdd, because the thick Mbot could not hold bb.
+4. The whole Mbot enable path in thick oxide (both delay stages, the NOR and a 16 um Mbot): Mbot
+   2.26 V, dip 0.23 V.
+5. Mxs at L 0.3: dip 138 mV, little change.
+6. Mxs at 0.42 um and L 0.5, so that x falls more slowly and bt shares its charge with g slowly
+   enough for Mbot to hold bb: dip 87 mV and x stays above 0.1 V, but Msw gate-drain 1.99 V. This
+   was kept, with Cdelay, and gives the 95.5 mV above.
+
+The row stays open at fast_hot. What is left is edge ringing on logic nodes of the switch rather
+than a boosted node, and a further step would slow the edges that cause it (a weaker sample
+inverter, bot_en released before Min turns on) at the cost of the turn-off timing that the
+SNDR figure rests on.
+
+## Boost lost in a long track
+
+The sampling switch only loses boost while it tracks, through the off-currents of Mgd, Mgp and
+Mchg and the junctions on bt, g and bb. benches/boost_hold.sp holds one switch in track for
+100 us at fast_hot with a CDAC side as its load and the input at 1.5 V, after one hold of 200 ns,
+and prints the boost (the boosted gate less the input) 0.1 us into the track and at its end. It is
+run by hand (`signoff sim signoff/flensar.toml boost_hold --corner fast_hot`, no row). The old
+switch (commit b40f744) was netlisted from its schematic in a scratch folder and run with the same
+deck.
+
+| Switch | Boost at start | Boost after 100 us | Lost |
+|---|---|---|---|
+| commit b40f744 | 1.800 V | 0.827 V | 973 mV |
+| thick-oxide Mgp, Cdelay | 1.776 V | 0.826 V | 950 mV |
+
+Both switches lose more than half their boost within 100 us, so a reset held longer than that
+leaves the sampling switch far weaker than in use. The controller is being changed to hold
+sample_en low while rst_n is low, so the switch sits in hold through reset and Cboost is
+recharged by Mchg rather than drained, and steps 0 and 1 after the release are a fresh track.
