@@ -1,6 +1,7 @@
-"""Plot build/layout/comparator.gds to a PNG with the layers that show the floorplan."""
+"""Plot a drawn cell's GDS to a PNG with the layers that show the floorplan."""
 
 import argparse
+import os
 import sys
 
 import klayout.lay as lay
@@ -34,8 +35,10 @@ def main():
     index = view.load_layout(args.gds, True)
     layout = view.cellview(index).layout()
     top = layout.top_cell()
-    if top is None or top.name != "comparator":
-        sys.exit(f"{args.gds}: the top cell is not comparator")
+    # The top cell carries the name of its file.
+    expected = os.path.splitext(os.path.basename(args.gds))[0]
+    if top is None or top.name != expected:
+        sys.exit(f"{args.gds}: the top cell is not {expected}")
 
     for (layer, datatype), colour, pattern, name in LAYERS:
         props = lay.LayerPropertiesNode()
