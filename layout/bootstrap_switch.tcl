@@ -322,18 +322,30 @@ cellname delete bootstrap_switch
 cellname rename bootstrap_switch_flat bootstrap_switch
 load bootstrap_switch
 
+# Inner nets that the sampler bench probes are labelled as well.
+proc label_net {net} {
+    global channel_nets terminals
+    dict for {channel nets} $channel_nets {
+        if {[lsearch $nets $net] < 0} continue
+        set xs {}
+        foreach terminal $terminals {
+            if {[lindex $terminal 0] eq $net && [lindex $terminal 3] eq $channel} {lappend xs [lindex $terminal 1]}
+        }
+        set x [on_grid [expr {[tcl::mathfunc::min {*}$xs] - 0.24}]]
+        set ytrack [on_grid [track_y $channel $net]]
+        box values ${x}um ${ytrack}um ${x}um ${ytrack}um
+        label $net c m2
+        return
+    }
+    error "no track to label $net"
+}
 set index 0
 foreach net {vin vout sample vdd vss} {
-    set channel [lindex [lsort [lmap {c n} $channel_nets {expr {[lsearch $n $net] >= 0 ? $c : [continue]}}]] 0]
-    set ytrack [on_grid [track_y $channel $net]]
-    set xs {}
-    foreach terminal $terminals {
-        if {[lindex $terminal 0] eq $net && [lindex $terminal 3] eq $channel} {lappend xs [lindex $terminal 1]}
-    }
-    set x [on_grid [expr {[tcl::mathfunc::min {*}$xs] - 0.24}]]
-    box values ${x}um ${ytrack}um ${x}um ${ytrack}um
-    label $net c m2
+    label_net $net
     port make [incr index]
+}
+foreach net {g bt bb x gp sample_n sample_d bot_en} {
+    label_net $net
 }
 
 select top cell
