@@ -1,6 +1,7 @@
 # DEVICES
 # {name model w l gate left right fingers}, left and right the source or drain
-# on either side of the gate. Wide devices are split into equal fingers.
+# on either side of the gate. Wide devices are split into equal fingers, drawn
+# apart except where the list below joins them in one diffusion.
 set n_row {
     {Mn_inv  nfet  1.0  0.15 sample    sample_n  vss      1}
     {Mn_dl1  nfet  0.42 0.5  sample    sample_d1 vss      1}
@@ -14,6 +15,9 @@ set n_row {
     {Min     nfet  8.0  0.15 g         bb        vin      2}
     {Msw     nfet  32.0 0.15 g         vin       vout     8}
 }
+# Msw shares its diffusion so that vout takes only the four inner columns, and
+# Min is drawn with the same 4 um fingers beside it.
+set shared {Msw Min}
 set hv_row {
     {Mgp     nvhv  16.0 0.5  vdd       gp        g        2}
 }
@@ -75,14 +79,17 @@ proc gate_offset {model} {
 
 # One generated cell for each size, centred on its channel.
 set cells [dict create]
-proc device_cell {model w l gates_up} {
+proc device_cell {model w l gates_up nf} {
     global cells grid
-    set key [list $model $w $l $gates_up]
+    set key [list $model $w $l $gates_up $nf]
     if {![dict exists $cells $key]} {
         set generator [dict get {nfet sky130::sky130_fd_pr__nfet_01v8 pfet sky130::sky130_fd_pr__pfet_01v8
                                  nvhv sky130::sky130_fd_pr__nfet_g5v0d10v5} $model]
-        set name [magic::gencell_makecell $generator w $w l $l nf 1 m 1 guard 0 \
-            topc $gates_up botc [expr {1 - $gates_up}] full_metal 1 viasrc 100 viadrn 100 viagate 100]
+        # Gate contacts of a multi-finger device stop at local interconnect,
+        # so that source and drain stubs can cross them on metal1.
+        set viagate [expr {$nf > 1 ? 0 : 100}]
+        set name [magic::gencell_makecell $generator w $w l $l nf $nf m 1 guard 0 \
+            topc $gates_up botc [expr {1 - $gates_up}] full_metal 1 viasrc 100 viadrn 100 viagate $viagate]
         load $name
         box values -100000 -100000 100000 100000
         select clear
@@ -99,27 +106,67 @@ proc device_cell {model w l gates_up} {
 # {net x y channel}: a stub runs from (x, y) to the net's track in the channel.
 set terminals {}
 set instances {}
+set device_left [dict create]   ;# left diffusion edge of each device
 
 # Devices of a row from x0 rightward; returns the row's right diffusion edge.
 proc place_row {devices x0 y gates_up gate_channel sd_channel} {
-    global terminals instances device_gap
+    global terminals instances device_gap shared device_left
     set x $x0
+    set sign [expr {$gates_up ? 1 : -1}]
     foreach device $devices {
         lassign $device name model w l gate left right fingers
         set part [expr {$w / $fingers}]
+        set gate_y [expr {$part / 2.0 + [gate_offset $model]}]
+        dict set device_left $name $x
+        if {[lsearch $shared $name] >= 0} {
+            set x [place_shared $model $part $l $fingers $gate $left $right $x $y $gates_up \
+                       $gate_channel $sd_channel]
+            continue
+        }
         set half [expr {$l / 2.0 + 0.29}]
         for {set k 0} {$k < $fingers} {incr k} {
             set x [expr {$x + $half}]
-            lappend instances [list $model $part $l $gates_up $x $y]
-            set sign [expr {$gates_up ? 1 : -1}]
+            lappend instances [list $model $part $l $gates_up 1 $x $y]
             set sd [expr {$l / 2.0 + 0.145}]
-            lappend terminals [list $gate $x [expr {$y + $sign * ($part / 2.0 + [gate_offset $model])}] $gate_channel]
+            lappend terminals [list $gate $x [expr {$y + $sign * $gate_y}] $gate_channel]
             lappend terminals [list $left [expr {$x - $sd}] $y $sd_channel]
             lappend terminals [list $right [expr {$x + $sd}] $y $sd_channel]
             set x [expr {$x + $half + $device_gap}]
         }
     }
     return [expr {$x - $device_gap}]
+}
+
+# A multi-finger device in one diffusion. The generator puts the gate contacts
+# of alternate fingers on opposite sides, so both rows of contacts are joined
+# by local interconnect bars and a bar up the right end, and one stub takes
+# the gate to its channel. Columns alternate left and right net.
+proc place_shared {model w l fingers gate left right x y gates_up gate_channel sd_channel} {
+    global terminals instances device_gap
+    set pitch [expr {$l + 0.33}]
+    set span [expr {$fingers / 2.0 * $pitch}]
+    set xc [expr {$x + $span + 0.145}]
+    lappend instances [list $model $w $l $gates_up $fingers $xc $y]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set net [expr {$k % 2 ? $right : $left}]
+        lappend terminals [list $net [expr {$xc - $span + $k * $pitch}] $y $sd_channel]
+    }
+    set gate_y [expr {$w / 2.0 + 0.275}]
+    set first [expr {$xc - $span + $pitch / 2.0}]
+    set riser [expr {$xc + $span + 0.34}]
+    foreach side {1 -1} {
+        set bar [expr {$y + $side * $gate_y}]
+        rect li [expr {$first - 0.165}] [expr {$bar - 0.085}] [expr {$riser + 0.085}] [expr {$bar + 0.085}]
+    }
+    rect li [expr {$riser - 0.085}] [expr {$y - $gate_y - 0.085}] [expr {$riser + 0.085}] [expr {$y + $gate_y + 0.085}]
+    set sign [expr {$gates_up ? 1 : -1}]
+    set contact_x [expr {$first + $pitch}]
+    set contact_y [expr {$y + $sign * $gate_y}]
+    square mcon $contact_x $contact_y 0.17
+    rect m1 [expr {$contact_x - 0.145}] [expr {$contact_y - 0.115}] \
+            [expr {$contact_x + 0.145}] [expr {$contact_y + 0.115}]
+    lappend terminals [list $gate $contact_x $contact_y $gate_channel]
+    return [expr {$riser + 0.085 + $device_gap}]
 }
 
 proc row_reach {devices} {
@@ -188,17 +235,19 @@ rect nwell [expr {$bt_start - 1.0}] $well_bottom [expr {$bt_end + 1.0}] $well_to
 
 # devices
 foreach instance $instances {
-    lassign $instance model w l gates_up x y
-    lassign [device_cell $model $w $l $gates_up] cell dx dy
+    lassign $instance model w l gates_up nf x y
+    lassign [device_cell $model $w $l $gates_up $nf] cell dx dy
     place $cell [expr {$x - $dx}] [expr {$y - $dy}]
 }
 
 # BOOST AND DELAY CAPACITORS
 # MIM over the devices, stacked, each with its plates brought out on metal4:
 # the bottom plate from the generator's strip at the right edge, the top plate
-# over the cap's upper edge so that it clears that strip.
+# over the cap's upper edge so that it clears that strip. The stack ends 1 um
+# short of Min, because bb under a plate over Msw would couple into vout
+# (1 mV of droop in hold with the plates over the whole row).
 set caps {
-    {Cdelay  4.0  sample_d vss}
+    {Cdelay  6.0  sample_d vss}
     {Cboost1 17.0 bt       bb}
     {Cboost2 17.0 bt       bb}
 }
@@ -213,7 +262,7 @@ foreach cap $caps {
     load bootstrap_switch
     set half_w [expr {$size / 2.0 + 1.43}]
     set half_h [expr {$size / 2.0 + 0.2}]
-    set x [expr {$half_w}]
+    set x [expr {[dict get $device_left Min] - 1.0 - $half_w}]
     set y [expr {$y_cap + $half_h}]
     place $cell $x $y
     # bottom-plate strip, 8.93 to 9.41 um right of a 17 um cap's centre

@@ -20,10 +20,11 @@ Mgd for a fast turn-off.} 180 -25 0 0 0.2 0.2 {}
 T {Long L, delays the
 Mbot enable.} 420 -25 0 0 0.2 0.2 {}
 T {Long L, delays the Mbot enable.
-Cdelay (about 35 fF) holds sample_d
-within 0.1 V of the rails against the
-Miller kick of both stages, so the
-NOR stays inside its rating.} 660 -65 0 0 0.2 0.2 {}
+Cdelay (about 75 fF) holds sample_d
+near the rails against the Miller kick
+of both stages and the coupling of the
+drawn wiring, so the NOR stays inside
+its rating.} 660 -75 0 0 0.2 0.2 {}
 T {Both inputs on sample_d, so Mbot
 turns off late as well as on. Pull-ups
 2 um, so bb rising under Mbot lifts
@@ -279,7 +280,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_wire.sym} 740 250 0 1 {name=l3 sig_type=std_logic lab=sample_d}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 290 0 0 {name=Cdelay model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 290 0 0 {name=Cdelay model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 100 0 0 {name=Mpa_bot
 L=0.15
 W=2
