@@ -139,8 +139,10 @@ proc place_row {devices x0 y gates_up gate_channel sd_channel} {
 
 # A multi-finger device in one diffusion. The generator puts the gate contacts
 # of alternate fingers on opposite sides, so both rows of contacts are joined
-# by local interconnect bars and a bar up the right end, and one stub takes
-# the gate to its channel. Columns alternate left and right net.
+# by local interconnect bars and a riser at the right end, where one contact
+# takes the gate to its channel. Columns alternate left and right net. The
+# right net leaves through the gate channel, so that its stubs never run
+# beside those of the left net: on Msw this keeps vout off vin.
 proc place_shared {model w l fingers gate left right x y gates_up gate_channel sd_channel} {
     global terminals instances device_gap
     set pitch [expr {$l + 0.33}]
@@ -148,25 +150,27 @@ proc place_shared {model w l fingers gate left right x y gates_up gate_channel s
     set xc [expr {$x + $span + 0.145}]
     lappend instances [list $model $w $l $gates_up $fingers $xc $y]
     for {set k 0} {$k <= $fingers} {incr k} {
-        set net [expr {$k % 2 ? $right : $left}]
-        lappend terminals [list $net [expr {$xc - $span + $k * $pitch}] $y $sd_channel]
+        set column [expr {$xc - $span + $k * $pitch}]
+        if {$k % 2} {
+            lappend terminals [list $right $column $y $gate_channel]
+        } else {
+            lappend terminals [list $left $column $y $sd_channel]
+        }
     }
     set gate_y [expr {$w / 2.0 + 0.275}]
     set first [expr {$xc - $span + $pitch / 2.0}]
-    set riser [expr {$xc + $span + 0.34}]
+    set riser [expr {$xc + $span + 0.45}]
     foreach side {1 -1} {
         set bar [expr {$y + $side * $gate_y}]
         rect li [expr {$first - 0.165}] [expr {$bar - 0.085}] [expr {$riser + 0.085}] [expr {$bar + 0.085}]
     }
     rect li [expr {$riser - 0.085}] [expr {$y - $gate_y - 0.085}] [expr {$riser + 0.085}] [expr {$y + $gate_y + 0.085}]
     set sign [expr {$gates_up ? 1 : -1}]
-    set contact_x [expr {$first + $pitch}]
     set contact_y [expr {$y + $sign * $gate_y}]
-    square mcon $contact_x $contact_y 0.17
-    rect m1 [expr {$contact_x - 0.145}] [expr {$contact_y - 0.115}] \
-            [expr {$contact_x + 0.145}] [expr {$contact_y + 0.115}]
-    lappend terminals [list $gate $contact_x $contact_y $gate_channel]
-    return [expr {$riser + 0.085 + $device_gap}]
+    square mcon $riser $contact_y 0.17
+    rect m1 [expr {$riser - 0.145}] [expr {$contact_y - 0.115}] [expr {$riser + 0.145}] [expr {$contact_y + 0.115}]
+    lappend terminals [list $gate $riser $contact_y $gate_channel]
+    return [expr {$riser + 0.145 + $device_gap}]
 }
 
 proc row_reach {devices} {
@@ -187,7 +191,7 @@ load bootstrap_switch
 tech unlock *
 snap internal
 
-set lines [dict create c0 13 c1 9 c2 8 c3 10]
+set lines [dict create c0 13 c1 11 c2 8 c3 10]
 set reach_n [expr {max([row_reach $n_row], [row_reach $hv_row])}]
 set reach_p [row_reach [concat $p_row $bt_row]]
 
@@ -277,7 +281,9 @@ foreach cap $caps {
 
 # TRACKS
 # One metal2 track a net in each channel, in a fixed order.
-set order {vss vdd sample sample_n sample_d1 sample_d bot_en bot_mid x g gp bb bt vin vout}
+# sample_d sits between the supplies, away from sample_d1 and bot_en, whose
+# edges would otherwise kick it past the rails through the long parallel runs.
+set order {sample_d1 vss sample_d vdd bot_en sample sample_n bot_mid x g gp bb bt vin vout}
 set channel_nets [dict create]
 foreach terminal $terminals {
     lassign $terminal net x y channel
