@@ -400,7 +400,7 @@ attempts on that, each in a six-sample copy of the sampler deck at fast_hot:
 The row stays open at fast_hot. What is left is edge ringing on logic nodes of the switch rather
 than a boosted node, and a further step would slow the edges that cause it (a weaker sample
 inverter, bot_en released before Min turns on) at the cost of the turn-off timing that the
-SNDR figure rests on.
+SNDR figure rests on. The figures of the drawn switch are in the next section.
 
 ## Boost lost in a long track
 
@@ -421,3 +421,54 @@ Both switches lose more than half their boost within 100 us, so a reset held lon
 leaves the sampling switch far weaker than in use. The controller is being changed to hold
 sample_en low while rst_n is low, so the switch sits in hold through reset and Cboost is
 recharged by Mchg rather than drained, and steps 0 and 1 after the release are a fresh track.
+
+## Bootstrap switch layout, first cut
+
+layout/bootstrap_switch.tcl draws the switch from the kit's generators in two rows: the NMOS row
+(the logic pull-downs, Mgd, Mbot, Mxs, Mxa, then Min and Msw side by side and the thick-oxide Mgp
+2 um apart at the end) and the PMOS row (the vdd-well devices, then Mchg and Mpass in their own
+well on bt). Every net has one metal2 track in each channel that it uses, and the nets in more
+than one channel meet on metal3 columns at the right. The three MIM capacitors are stacked over
+the logic and the PMOS row, with their plates brought out on metal4. These failures were met on
+the way to the first clean `signoff run signoff/bootstrap_switch.toml`:
+
+- The vdd and bt wells were 0.8 um apart (nwell.2a, 1.27 um). They are now 1.5 um apart.
+- The tap contacts had no metal1 enclosure. A 0.29 um pad is placed on each.
+- Msw drawn as one eight-finger device shorted vin to vout, because the generator puts the gate
+  contacts of alternate fingers on opposite sides, and the source and drain stubs ran through the
+  metal1 of the lower ones. The gate contacts of a multi-finger device now stop at local
+  interconnect, and a riser at its right end joins both rows.
+- With the capacitor stack over the whole NMOS row, the sampler bench on the extracted switch
+  gave a hold droop of 1.01 mV at tt and 1.22 mV at fast_hot (0.8 uV on the schematic), because
+  bb under the bottom plate moved past vout's wiring. The stack now ends 1 um short of Min.
+- The droop that remained (0.63 mV at tt) is the input fed through to the held plate while the
+  switch is open: the extraction gave 8.3 fF from vin to vout, most of it from vout's stubs running
+  beside vin's. vout now leaves Msw through the gate channel, which leaves 5.6 fF, mostly the
+  source and drain strips over the diffusion.
+- On the extracted switch at tt, Mna_bot's gate-drain reached 1.967 V, because sample_d's track
+  ran beside those of sample_d1 (14.5 fF) and bot_en (10.6 fF) and their edges kicked it. Cdelay
+  went from 4 um to 6 um (about 75 fF), and sample_d's track now sits between vss and vdd, which
+  leaves 6.3 fF and 4.2 fF to those nets.
+
+With these changes the sampler bench on the extracted switch (`signoff sim signoff/flensar.toml
+sampler` at each corner, bootstrap switch and comparator extracted, the rest schematic) gave:
+
+| Corner | Worst thin device | Rating | Excess | Mgp drain-source (thick) | SNDR | Hold droop |
+|---|---|---|---|---|---|---|
+| tt | 1.885 V, Mchg gate-source | 1.95 V | -65.1 mV | 2.48 V | 86.6 dB | 0.42 mV |
+| slow_cold | 1.721 V, Mchg gate-source | 1.95 V | -229.1 mV | 2.47 V | 81.7 dB | 0.35 mV |
+| fast_hot | 2.061 V, Mgd gate-source | 1.98 V | 81.0 mV | 2.46 V | 86.7 dB | 0.51 mV |
+
+The switch's own configuration (`signoff run signoff/bootstrap_switch.toml`) passed DRC, LVS and
+bootstrap_time_constant at 0.236, 0.272 and 0.216 ns at tt, slow_cold and fast_hot, on 2,079 um2
+with 302 fF of extracted wiring. The slow-hot crossing (`signoff run signoff/crossing.toml`) gave
+0.440 ns against 0.45 ns, from 0.42 ns on the old schematic, because the drawn wiring on bt and g
+lowers the boost (Msw's largest gate-source at tt is 1.64 V, from 1.69 V on the schematic).
+The switches bench on the extracted switch gave sampler_time_constant of 0.235, 0.323 and 0.178 ns
+at tt, slow_cold and fast_hot.
+
+The hold droop is open. It is the input fed through vin to vout's 5.6 fF while the switch is open,
+so it grows with the input's slope. The held plate moves by about 0.08% of the input's change,
+which near 2.4 MHz is up to 0.8 mV (0.3 LSB) on each side over a conversion. No row reads it, because the adc bench applies DC and the
+sampler bench reads the plates 5 ns after the opening edge. A dummy switch of the same drawing,
+held off, from the other side's input onto each plate would cancel it differentially.
