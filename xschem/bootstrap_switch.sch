@@ -41,7 +41,8 @@ T {Holds Mpass off in hold.} 2360 -200 0 0 0.2 0.2 {}
 T {Starts Mpass at the start of tracking.
 Weak, so bt shares its charge with g
 slowly enough for Mbot to hold bb
-near ground (dip 0.16 V at 1 um).} 2220 100 0 0 0.2 0.2 {}
+near ground (at 1 um it dipped 0.16 V
+at fast_hot).} 2220 100 0 0 0.2 0.2 {}
 T {Keeps the Mpass gate drive
 at vdd while vin is high.} 2500 100 0 0 0.2 0.2 {}
 T {Lifts the bottom plate to vin,

@@ -410,12 +410,13 @@ Mchg and the junctions on bt, g and bb. benches/boost_hold.sp holds one switch i
 and prints the boost (the boosted gate less the input) 0.1 us into the track and at its end. It is
 run by hand (`signoff sim signoff/flensar.toml boost_hold --corner fast_hot`, no row). The old
 switch (commit b40f744) was netlisted from its schematic in a scratch folder and run with the same
-deck.
+deck, and the new switch on its schematic and on its extracted layout.
 
 | Switch | Boost at start | Boost after 100 us | Lost |
 |---|---|---|---|
 | commit b40f744 | 1.800 V | 0.827 V | 973 mV |
-| thick-oxide Mgp, Cdelay | 1.776 V | 0.826 V | 950 mV |
+| thick-oxide Mgp, Cdelay, schematic | 1.776 V | 0.826 V | 950 mV |
+| the same, extracted layout | 1.682 V | 0.847 V | 835 mV |
 
 Both switches lose more than half their boost within 100 us, so a reset held longer than that
 leaves the sampling switch far weaker than in use. The controller is being changed to hold
