@@ -255,7 +255,7 @@ set caps {
     {Cboost1 17.0 bt       bb}
     {Cboost2 17.0 bt       bb}
 }
-set cap_routes {}     ;# {net y}, a metal4 run to the net's trunk at height y
+set cap_routes {}     ;# {net y x}, a metal4 run from x to the net's trunk at height y
 set cap_right 0.0
 set y_cap 0.0
 foreach cap $caps {
@@ -269,7 +269,7 @@ foreach cap $caps {
     set x [expr {[dict get $device_left Min] - 1.0 - $half_w}]
     set y [expr {$y_cap + $half_h}]
     place $cell $x $y
-    # bottom-plate strip, 8.93 to 9.41 um right of a 17 um cap's centre
+    # the generator's bottom-plate strip starts 0.43 um right of the top plate
     set strip [expr {$x + $size / 2.0 + 0.43}]
     lappend cap_routes [list $bottom $y $strip]
     set route_y [expr {$y + $half_h + 0.6}]
