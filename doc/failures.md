@@ -367,7 +367,7 @@ attempts on that, each in the same six-sample deck at tt:
    thin device within 1.92 V.
 
 With Mxs at 0.42 um and L 0.5 as well (below), the whole sampler bench (`signoff sim
-signoff/flensar.toml sampler`, schematic) gave:
+signoff/flensar.toml sampler`, schematic of commit d8006e7, Cdelay 4 um) gave:
 
 | Corner | Worst thin device | Rating | Excess | Mgp drain-source (thick) | SNDR |
 |---|---|---|---|---|---|
@@ -376,7 +376,7 @@ signoff/flensar.toml sampler`, schematic) gave:
 | fast_hot | 2.075 V, Mna_bot gate-drain | 1.98 V | 95.5 mV | 2.65 V | 90.2 dB |
 
 The switches bench gave sampler_time_constant of 0.249, 0.324 and 0.196 ns at tt, slow_cold and
-fast_hot (0.246, 0.320 and 0.194 ns before).
+fast_hot (0.246, 0.320 and 0.194 ns before), and the slow-hot crossing 0.435 ns.
 
 At fast_hot several nodes still ring 50 to 100 mV past the rails at the switching edges: the
 Miller kick of sample_n when sample rises (Mgd 2.05 V), bot_en lifted above vdd while Min raises
