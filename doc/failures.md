@@ -468,6 +468,12 @@ lowers the boost (Msw's largest gate-source at tt is 1.64 V, from 1.69 V on the 
 The switches bench on the extracted switch gave sampler_time_constant of 0.235, 0.323 and 0.178 ns
 at tt, slow_cold and fast_hot.
 
+With the drawn switch in place, the model bench (`signoff sim signoff/flensar.toml model`, bootstrap
+switch and comparator extracted, rest schematic) gave an SNDR (model) of 60.35, 60.55 and 60.16 dB
+at tt, slow_cold and fast_hot, against 60.50, 60.74 and 60.23 dB in the CI run of commit fb974ff.
+The adc bench at tt met every row, with dc_codes 0.43 LSB, model_agreement 1 LSB and power
+129.7 uW (117.6 uW in that CI run, the rest being the switches' drawn wiring and Cdelay).
+
 The hold droop is open. It is the input fed through vin to vout's 5.6 fF while the switch is open,
 so it grows with the input's slope. The held plate moves by about 0.08% of the input's change,
 which near 2.4 MHz is up to 0.8 mV (0.3 LSB) on each side over a conversion. No row reads it, because the adc bench applies DC and the
