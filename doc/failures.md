@@ -472,7 +472,7 @@ With the drawn switch in place, the model bench (`signoff sim signoff/flensar.to
 switch and comparator extracted, rest schematic) gave an SNDR (model) of 60.35, 60.55 and 60.16 dB
 at tt, slow_cold and fast_hot, against 60.50, 60.74 and 60.23 dB in the CI run of commit fb974ff.
 The adc bench at tt met every row, with dc_codes 0.43 LSB, model_agreement 1 LSB and power
-129.7 uW (117.6 uW in that CI run, the rest being the switches' drawn wiring and Cdelay).
+129.7 uW (117.6 uW in that CI run, an increase that was not broken down by block).
 
 The hold droop is open. It is the input fed through vin to vout's 5.6 fF while the switch is open,
 so it grows with the input's slope. The held plate moves by about 0.08% of the input's change,
