@@ -5,31 +5,21 @@ PLOT_PYTHON  ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: layout layout-plot
 
-layout: build/layout/comparator.gds build/layout/cdac.gds
+layout: build/layout/comparator.gds build/layout/cdac.gds build/layout/bootstrap_switch.gds
 
-# signoff/comparator.toml and signoff/cdac.toml judge the GDS, so sign-off builds them first.
+# The drawn blocks' own configurations judge the GDS, so sign-off builds them first.
 signoff: layout
 
 # Magic keeps going after a Tcl error, so the old GDS is removed first and
 # the rule fails unless the script wrote a new one.
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl \
-	    < /dev/null > build/layout/comparator.log 2>&1 || true
-	@test -s $@ || { tail -20 build/layout/comparator.log; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
+	    < /dev/null > build/layout/$*.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-build/layout/cdac.gds: layout/cdac.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl \
-	    < /dev/null > build/layout/cdac.log 2>&1 || true
-	@test -s $@ || { tail -20 build/layout/cdac.log; exit 1; }
+layout-plot: doc/comparator_layout.png doc/cdac_layout.png doc/bootstrap_switch_layout.png
 
-layout-plot: doc/comparator_layout.png doc/cdac_layout.png
-
-doc/comparator_layout.png: build/layout/comparator.gds layout/plot_layout.py
-	$(PLOT_PYTHON) layout/plot_layout.py $< $@
-
-doc/cdac_layout.png: build/layout/cdac.gds layout/plot_layout.py
-	$(PLOT_PYTHON) layout/plot_layout.py $< $@ --width 640
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	$(PLOT_PYTHON) layout/plot_layout.py $< $@ $(if $(filter cdac,$*),--width 640)

@@ -435,3 +435,136 @@ of a mV (about 0.1 LSB) and changes sign between corners, so it is not one fixed
 strobe after the two idle sampling cycles decides D9 alone and cannot move these levels. Its source
 was not traced further. At fast_hot the trim code is 0 with 1.220 mV before trim on a 2.424 mV
 step, 8 uV past the rounding boundary, as in the earlier tie.
+
+## Bootstrap switch rating, second round (open at fast_hot)
+
+The sampler bench now prints rating_excess_mv, the largest terminal voltage of any switch device
+less that device's rating, and the project row sampler_rating_excess holds it at 0. A 1.8 V device
+is rated 1.95 V, or the corner's supply where that is higher (1.98 V at fast_hot), and a g5v0d10v5
+device 5.0 V. The bench also lists Mna_bot, one of the two NOR pull-downs on bot_en, whose gate
+(sample_d) and drain (bot_en) the old list did not cover.
+
+The first step made Mgp a thick-oxide device (16 um, L 0.5) and widened the NOR pull-ups to 2 um.
+In a six-sample copy of the sampler deck at tt every thin device stayed within 1.92 V, but the new
+Mna_bot line showed 2.04 V gate-drain, because the long-L inverter that drives sample_d kicks it
+0.22 V past either rail through its own gate-drain capacitance at each edge of sample_d1. The
+attempts on that, each in the same six-sample deck at tt:
+
+1. The second delay stage twice as wide: Mna_bot 2.00 V.
+2. The second delay stage in thick oxide: 1.98 V.
+3. As 1 with a 4 um by 4 um MIM (Cdelay, about 35 fF) from sample_d to vss: 1.92 V, and every
+   thin device within 1.92 V.
+
+With Mxs at 0.42 um and L 0.5 as well (below), the whole sampler bench (`signoff sim
+signoff/flensar.toml sampler`, schematic of commit d8006e7, Cdelay 4 um) gave:
+
+| Corner | Worst thin device | Rating | Excess | Mgp drain-source (thick) | SNDR |
+|---|---|---|---|---|---|
+| tt | 1.888 V, Mpass gate-drain | 1.95 V | -62.1 mV | 2.63 V | 88.4 dB |
+| slow_cold | 1.707 V, Mgd gate-source | 1.95 V | -243.0 mV | 2.61 V | 85.5 dB |
+| fast_hot | 2.075 V, Mna_bot gate-drain | 1.98 V | 95.5 mV | 2.65 V | 90.2 dB |
+
+The switches bench gave sampler_time_constant of 0.249, 0.324 and 0.196 ns at tt, slow_cold and
+fast_hot (0.246, 0.320 and 0.194 ns before), and the slow-hot crossing 0.435 ns.
+
+At fast_hot several nodes still ring 50 to 100 mV past the rails at the switching edges: the
+Miller kick of sample_n when sample rises (Mgd 2.05 V), bot_en lifted above vdd while Min raises
+bb against Mbot at the start of tracking (Mbot and Mna_bot 2.06 to 2.08 V), gp and g pushed below
+ground when sample_n falls, and bb pulled below ground while bt shares its charge with g. The
+attempts on that, each in a six-sample copy of the sampler deck at fast_hot:
+
+1. Thick Mgp alone with 2 um NOR pull-ups: worst thin device 2.10 V (Mxu drain-source, x at
+   -0.12 V), bottom-plate dip 156 mV.
+2. As 1 with Mxs, Mxu and Mchg in thick oxide: the slower Mxu left Mpass on while g fell, and bb
+   dipped 0.30 V at each turn-off.
+3. As 2 with Mbot (16 um) and the NOR pull-downs in thick oxide: dip 0.37 V and bot_en 0.23 V
+   above vdd, because the thick Mbot could not hold bb.
+4. The whole Mbot enable path in thick oxide (both delay stages, the NOR and a 16 um Mbot): Mbot
+   2.26 V, dip 0.23 V.
+5. Mxs at L 0.3: dip 138 mV, little change.
+6. Mxs at 0.42 um and L 0.5, so that x falls more slowly and bt shares its charge with g slowly
+   enough for Mbot to hold bb: dip 87 mV and x stays above 0.1 V, but Msw gate-drain 1.99 V. This
+   was kept, with Cdelay, and gives the 95.5 mV above.
+
+The row stays open at fast_hot. What is left is edge ringing on logic nodes of the switch rather
+than a boosted node, and a further step would slow the edges that cause it (a weaker sample
+inverter, bot_en released before Min turns on) at the cost of the turn-off timing that the
+SNDR figure rests on. The figures of the drawn switch are in the next section.
+
+## Boost lost in a long track
+
+The sampling switch only loses boost while it tracks, through the off-currents of Mgd, Mgp and
+Mchg and the junctions on bt, g and bb. benches/boost_hold.sp holds one switch in track for
+100 us at fast_hot with a CDAC side as its load and the input at 1.5 V, after one hold of 200 ns,
+and prints the boost (the boosted gate less the input) 0.1 us into the track and at its end. It is
+run by hand (`signoff sim signoff/flensar.toml boost_hold --corner fast_hot`, no row). The old
+switch (commit b40f744) was netlisted from its schematic in a scratch folder and run with the same
+deck, and the new switch on its schematic and on its extracted layout.
+
+| Switch | Boost at start | Boost after 100 us | Lost |
+|---|---|---|---|
+| commit b40f744 | 1.800 V | 0.827 V | 973 mV |
+| thick-oxide Mgp, Cdelay, schematic | 1.776 V | 0.826 V | 950 mV |
+| the same, extracted layout | 1.682 V | 0.847 V | 835 mV |
+
+Both switches lose more than half their boost within 100 us, so a reset held longer than that
+leaves the sampling switch far weaker than in use. The controller is being changed to hold
+sample_en low while rst_n is low, so the switch sits in hold through reset and Cboost is
+recharged by Mchg rather than drained, and steps 0 and 1 after the release are a fresh track.
+
+## Bootstrap switch layout, first cut
+
+layout/bootstrap_switch.tcl draws the switch from the kit's generators in two rows: the NMOS row
+(the logic pull-downs, Mgd, Mbot, Mxs, Mxa, then Min and Msw side by side and the thick-oxide Mgp
+2 um apart at the end) and the PMOS row (the vdd-well devices, then Mchg and Mpass in their own
+well on bt). Every net has one metal2 track in each channel that it uses, and the nets in more
+than one channel meet on metal3 columns at the right. The three MIM capacitors are stacked over
+the logic and the PMOS row, with their plates brought out on metal4. These failures were met on
+the way to the first clean `signoff run signoff/bootstrap_switch.toml`:
+
+- The vdd and bt wells were 0.8 um apart (nwell.2a, 1.27 um). They are now 1.5 um apart.
+- The tap contacts had no metal1 enclosure. A 0.29 um pad is placed on each.
+- Msw drawn as one eight-finger device shorted vin to vout, because the generator puts the gate
+  contacts of alternate fingers on opposite sides, and the source and drain stubs ran through the
+  metal1 of the lower ones. The gate contacts of a multi-finger device now stop at local
+  interconnect, and a riser at its right end joins both rows.
+- With the capacitor stack over the whole NMOS row, the sampler bench on the extracted switch
+  gave a hold droop of 1.01 mV at tt and 1.22 mV at fast_hot (0.8 uV on the schematic), because
+  bb under the bottom plate moved past vout's wiring. The stack now ends 1 um short of Min.
+- The droop that remained (0.63 mV at tt) is the input fed through to the held plate while the
+  switch is open: the extraction gave 8.3 fF from vin to vout, most of it from vout's stubs running
+  beside vin's. vout now leaves Msw through the gate channel, which leaves 5.6 fF, mostly the
+  source and drain strips over the diffusion.
+- On the extracted switch at tt, Mna_bot's gate-drain reached 1.967 V, because sample_d's track
+  ran beside those of sample_d1 (14.5 fF) and bot_en (10.6 fF) and their edges kicked it. Cdelay
+  went from 4 um to 6 um (about 75 fF), and sample_d's track now sits between vss and vdd, which
+  leaves 6.3 fF and 4.2 fF to those nets.
+
+With these changes the sampler bench on the extracted switch (`signoff sim signoff/flensar.toml
+sampler` at each corner, bootstrap switch and comparator extracted, the rest schematic) gave:
+
+| Corner | Worst thin device | Rating | Excess | Mgp drain-source (thick) | SNDR | Hold droop |
+|---|---|---|---|---|---|---|
+| tt | 1.885 V, Mchg gate-source | 1.95 V | -65.1 mV | 2.48 V | 86.6 dB | 0.42 mV |
+| slow_cold | 1.721 V, Mchg gate-source | 1.95 V | -229.1 mV | 2.47 V | 81.7 dB | 0.35 mV |
+| fast_hot | 2.061 V, Mgd gate-source | 1.98 V | 81.0 mV | 2.46 V | 86.7 dB | 0.51 mV |
+
+The switch's own configuration (`signoff run signoff/bootstrap_switch.toml`) passed DRC, LVS and
+bootstrap_time_constant at 0.236, 0.272 and 0.216 ns at tt, slow_cold and fast_hot, on 2,079 um2
+with 302 fF of extracted wiring. The slow-hot crossing (`signoff run signoff/crossing.toml`) gave
+0.440 ns against 0.45 ns, from 0.42 ns on the old schematic, because the drawn wiring on bt and g
+lowers the boost (Msw's largest gate-source at tt is 1.64 V, from 1.69 V on the schematic).
+The switches bench on the extracted switch gave sampler_time_constant of 0.235, 0.323 and 0.178 ns
+at tt, slow_cold and fast_hot.
+
+With the drawn switch in place, the model bench (`signoff sim signoff/flensar.toml model`, bootstrap
+switch and comparator extracted, rest schematic) gave an SNDR (model) of 60.35, 60.55 and 60.16 dB
+at tt, slow_cold and fast_hot, against 60.50, 60.74 and 60.23 dB in the CI run of commit fb974ff.
+The adc bench at tt met every row, with dc_codes 0.43 LSB, model_agreement 1 LSB and power
+129.7 uW (117.6 uW in that CI run, an increase that was not broken down by block).
+
+The hold droop is open. It is the input fed through vin to vout's 5.6 fF while the switch is open,
+so it grows with the input's slope. The held plate moves by about 0.08% of the input's change,
+which near 2.4 MHz is up to 0.8 mV (0.3 LSB) on each side over a conversion. No row reads it, because the adc bench applies DC and the
+sampler bench reads the plates 5 ns after the opening edge. A dummy switch of the same drawing,
+held off, from the other side's input onto each plate would cancel it differentially.
