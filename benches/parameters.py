@@ -106,7 +106,7 @@ def comparator_trim(folder, vdd):
     """
     work = subfolder(folder, "trim")
     cosim = link_cosim(work, "build/cosim/trim_sequencer")
-    run_ngspice(work, trim.deck(vdd, cosim), "trim", minutes=20)
+    run_ngspice(work, trim.deck(vdd, cosim, trim.CYCLES), "trim", minutes=20)
     time, waves = load_wrdata(work / "trim.dat", TRIM_NAMES)
     found, code = phase_thresholds(time, waves, vdd, trim.CYCLES)
     figures = trim_figures(found, 2.5, 1.5)

@@ -16,19 +16,23 @@ END = "<!-- END ROWS -->"
 # signoff calls a run "schematic" when any block in it is, so the netlists are named by bench.
 NETLISTS = {
     "decision": "comparator extracted",
+    "first_strobe": "comparator extracted, clock_gen schematic",
     "kickback": "comparator extracted",
     "noise": "comparator extracted",
     "trim": "comparator extracted, clock_gen schematic",
-    "adc": "comparator extracted, rest schematic",
-    "model": "model, from comparator extracted and rest schematic",
-    "sampler": "schematic",
-    "switches": "schematic",
-    "vref": "schematic",
+    "adc": "comparator, CDAC and bootstrap switch extracted, rest schematic",
+    "model": "model, from comparator, CDAC and bootstrap switch extracted and rest schematic",
+    "sampler": "bootstrap switch, CDAC and comparator extracted, rest schematic",
+    "switches": "bootstrap switch and CDAC extracted, short switch and clock_gen schematic",
+    "vref": "CDAC extracted, drivers and vref_decap schematic",
     "controller": "RTL and model in Icarus",
     "controller_reset": "RTL in Icarus",
     "flow": "routed controller",
     "comparator": "layout",
+    "weights": "CDAC extracted",
+    "bootstrap_switch": "bootstrap switch extracted",
 }
+CONFIGS = ("flensar", "comparator", "cdac", "bootstrap_switch")
 
 
 def limits(*paths):
@@ -104,15 +108,16 @@ def main():
     args = parser.parse_args()
 
     rows = []
-    for config in ("flensar", "comparator"):
-        names = limits(pathlib.Path(f"signoff/{config}.limits.toml"), pathlib.Path(f"signoff/{config}.toml"))
+    for config in CONFIGS:
+        paths = [pathlib.Path(f"signoff/{config}.limits.toml"), pathlib.Path(f"signoff/{config}.toml")]
+        names = limits(*(path for path in paths if path.is_file()))
         rows += arrange(args.signoff / config, names)
     table = [
         BEGIN,
         "",
         f"From {args.run}. Min, typical and max are taken over the corners (and mismatch samples) at which "
-        "each row runs; typical is tt where the row runs there. Rows from the comparator's own configuration "
-        "(signoff/comparator.toml) follow those of the whole ADC.",
+        "each row runs; typical is tt where the row runs there. Rows from the drawn blocks' own configurations "
+        "(signoff/comparator.toml, signoff/cdac.toml and signoff/bootstrap_switch.toml) follow those of the whole ADC.",
         "",
         "| Row | Limit | Min | Typical | Max | Unit | Netlist | Status |",
         "|---|---|---|---|---|---|---|---|",
