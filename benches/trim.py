@@ -16,11 +16,13 @@ INPUT_ZERO = 16384
 # residual near zero would meet it twice.
 CYCLES = 83
 
-# The residual rows (residual_offset, its stretch row and trim_residual_bound)
-# run at slow_cold alone, so elsewhere the bench skips the controller's search
-# and the trimmed bisection. That sequencer holds its first bisection from
-# reset, so phase 3 starts at edge 26 and phase 2's last decision is read there.
-RESIDUAL_CORNERS = ("slow_cold",)
+# At tt and fast_hot only trim_range runs, because the residual rows
+# (residual_offset, its stretch row and trim_residual_bound) are held at
+# slow_cold, so there the bench skips the controller's search and the trimmed
+# bisection. That sequencer holds its first bisection from reset, so phase 3
+# starts at edge 26 and phase 2's last decision is read there. Every other
+# corner, the crossings' among them, runs the whole search.
+RANGE_ONLY_CORNERS = ("tt", "fast_hot")
 RANGE_CYCLES = 27
 
 
@@ -84,10 +86,10 @@ def main():
     vdd = setting("vdd")
     limit, stretch = setting("residual_limit_mv"), setting("stretch_limit_mv")
     folder = run_folder()
-    if os.environ.get("SIGNOFF_CORNER") in RESIDUAL_CORNERS:
-        sequencer, cycles, phases = "build/cosim/trim_sequencer", CYCLES, PHASES
-    else:
+    if os.environ.get("SIGNOFF_CORNER") in RANGE_ONLY_CORNERS:
         sequencer, cycles, phases = "build/cosim/trim_range_sequencer", RANGE_CYCLES, RANGE_PHASES
+    else:
+        sequencer, cycles, phases = "build/cosim/trim_sequencer", CYCLES, PHASES
     cosim = link_cosim(folder, sequencer)
     run_ngspice(folder, deck(vdd, cosim, cycles), "trim", minutes=20)
     time, waves = load_wrdata(folder / "trim.dat", NAMES)

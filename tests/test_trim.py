@@ -162,7 +162,7 @@ def test_range_figures_leave_the_residual_out():
 
 def test_residual_rows_run_only_where_the_bench_runs_its_residual():
     import tomllib
-    from benches.trim import RESIDUAL_CORNERS
+    from benches.trim import RANGE_ONLY_CORNERS
     residual_figures = {"trim.residual_within_limit", "trim.residual_within_stretch_limit",
                         "trim.residual_offset_mv", "trim.half_step_margin_mv"}
     rows = []
@@ -172,4 +172,4 @@ def test_residual_rows_run_only_where_the_bench_runs_its_residual():
     reading = [row for row in rows if row["figure"] in residual_figures]
     assert reading, "no row reads the residual"
     for row in reading:
-        assert set(row.get("corners", ())) and set(row["corners"]) <= set(RESIDUAL_CORNERS), row["name"]
+        assert set(row.get("corners", ())) and not set(row["corners"]) & set(RANGE_ONLY_CORNERS), row["name"]

@@ -23,13 +23,13 @@ delivered for the chip's simulations.
 
 | Block | Content |
 |---|---|
-| bootstrap_switch | 32 um NMOS sampling switch with a 1.2 pF boost capacitor (two 17 um MIM), one a side |
-| cdac | 512 cap_mim_m3_1 units of 2.5 um by 2.5 um a side (7.2 pF), split-half bits 8 to 1, one LSB unit and one dummy |
+| bootstrap_switch | 32 um NMOS sampling switch with a 1.2 pF boost capacitor (two 17 um MIM), a thick-oxide cascode (Mgp) above the gate pull-down, one a side; drawn in Magic |
+| cdac | 512 cap_mim_m3_1 units of 2.5 um by 2.5 um a side (7.2 pF), split-half bits 8 to 1, one LSB unit and one dummy, placed common-centroid inside a ring of 100 dummy units; drawn in Magic |
 | cdac_driver | one inverter a bottom-plate line between vref and vss, scaled with the bit |
 | short_switch | transmission gate that joins the top plates for the trim (at most 1.0 kOhm) |
 | comparator | input preamplifier, second gain stage and regenerative latch with feedforward, SR latch, signed 5-bit trim array; drawn in Magic |
 | clock_gen | strobe and switch phases from clk, sample_en, cmp_en and short_en |
-| vref_decap | 30 pF of NMOS capacitance on vref |
+| vref_decap | 21 pF of NMOS capacitance on vref |
 | sar_ctrl | conversion and trim controller with a two-flop synchroniser on the release of rst_n, routed on sky130hd |
 
 ## Pins
@@ -37,9 +37,9 @@ delivered for the chip's simulations.
 | Pin | Direction | Description |
 |---|---|---|
 | vinp, vinn | analog in | differential input, common mode 0.9 V, 2.4 V peak-to-peak differential full scale (times the top-plate gain, about 0.986) |
-| vref | analog in | 1.2 V reference, decoupled on chip by 30 pF; characterised with a 20 ohm source |
+| vref | analog in | 1.2 V reference, decoupled on chip by 21 pF; characterised with a 20 ohm source |
 | clk | in | 60 MHz clock, 12 cycles a conversion |
-| rst_n | in | asynchronous reset, active low; its release passes a two-flop synchroniser and starts the trim |
+| rst_n | in | asynchronous reset, active low; the sampling switches are held open while it is low; its release passes a two-flop synchroniser and starts the trim |
 | dout[9:0] | out | offset binary code, valid while dvalid is high |
 | dvalid | out | high for one cycle a conversion |
 | ready | out | high once the start-up trim has ended |
@@ -57,6 +57,11 @@ delivered for the chip's simulations.
 | Sample rate | | 5 | | MS/s |
 | Input common mode | | 0.9 | | V |
 
+The kit documents its 1.8 V devices from 0 to 1.95 V. At 1.98 V, the top of the supply range, the
+supply itself is above that figure, so the bootstrap switch's 1.8 V devices are held to the
+supply there and to 1.95 V elsewhere (rows sampler_rating_excess and
+sampler_rating_excess_fast_hot).
+
 ## Timing
 
 A conversion takes 12 clock cycles (200 ns): two cycles of sampling with sample_en high, then
@@ -65,7 +70,9 @@ controller spends 40 cycles on the trim. It samples, shorts the top plates for t
 trim, and searches the sign and four magnitude bits, each from a majority of five strobes. Cycle
 n after the release starts at clock edge n + 2 because of the synchroniser, so the trim code is
 final at edge 37 and the first conversion starts at edge 42, with ready high from then on. rst_n
-may be asserted at any time, and the trim then runs again.
+may be asserted at any time, and the trim then runs again. While rst_n is low, sample_en is low,
+so the sampling switches hold and their boost capacitors recharge however long the reset lasts,
+and the first two cycles after the release are a fresh track. The clock may stop during reset.
 
 ## Characterisation
 
