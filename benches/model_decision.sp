@@ -42,6 +42,6 @@ xloadn outn vss vss vdd vdd cmp_n sky130_fd_sc_hd__buf_2
 
 .control
 tran 5p 84n
-wrdata decision.txt v(strobe) v(inp,inn) v(outp) v(outn) v(vdd)
+wrdata decision.txt v(strobe) v(inp,inn) v(outp) v(outn) v(vdd) v(xdut.lp) v(xdut.ln)
 .endc
 .end

@@ -70,10 +70,9 @@ def decision_times(folder):
     work = subfolder(folder, "decision")
     deck = plain_deck("model_decision", {"input_mv": DECISION_INPUT_MV}, header=nominal_header(work))
     run_ngspice(work, deck, "decision", minutes=10)
-    figures = decision.analyse(*load_wrdata(work / "decision.txt", decision.NAMES[:5]))
-    if figures["wrong_decisions"]:
-        raise BenchError(f"{figures['wrong_decisions']:g} wrong decisions in the decision deck")
-    small, large = figures["decision_time_ns"], figures["decision_time_300mv_ns"]
+    small, large, wrong = decision.alternating_times(*load_wrdata(work / "decision.txt", decision.MODEL_NAMES))
+    if wrong:
+        raise BenchError(f"{wrong:g} wrong decisions in the decision deck")
     tau = max(small - large, 0.0) / math.log(LARGE_INPUT_MV / DECISION_INPUT_MV)
     return small, tau
 

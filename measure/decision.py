@@ -10,6 +10,7 @@ from measure.waveform import (MeasureError, crossings, guarded, load_wrdata,
 
 NAMES = ["strobe", "sig", "outp", "outn", "vdd", "outp_other", "outn_other",
          "lp", "ln", "lp_other", "ln_other"]
+MODEL_NAMES = ["strobe", "sig", "outp", "outn", "vdd", "lp", "ln"]   # the model bench's one-copy deck
 CODES = {"zero": "decision_zero.txt", "full_1": "decision_full_1.txt", "full_0": "decision_full_0.txt"}
 LARGE_INPUT = 0.05          # V, splits the +-input_mv strobes from the +-300 mV ones
 THRESHOLD_RANGE = 0.06      # V, the bisection's starting bracket
@@ -89,6 +90,16 @@ def analyse(time, waves):
     if large:
         figures["decision_time_300mv_ns"] = worst(large)
     return figures
+
+
+def alternating_times(time, waves):
+    """Worst decision times at +-input_mv and at +-300 mV in ns, and the wrong decisions,
+    of the model bench's one-copy deck, whose first strobe only sets the output latch."""
+    strobes = strobe_times(time, waves)[1:]
+    sizes = {size: [strobe["delay"] for strobe in strobes if strobe["size"] == size] for size in ("small", "large")}
+    if not all(sizes.values()):
+        raise MeasureError("the deck needs strobes at both input sizes")
+    return max(sizes["small"]) * 1e9, max(sizes["large"]) * 1e9, sum(strobe["wrong"] for strobe in strobes)
 
 
 def combine(per_code, thresholds):

@@ -214,3 +214,16 @@ def test_missing_file_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         main()
+
+
+def test_model_deck_times_after_its_first_strobe():
+    from measure.decision import alternating_times
+    levels = [-SMALL, SMALL, -SMALL, 0.3, -0.3]
+    delays = [3.0e-9, 1.2e-9, 1.4e-9, 0.5e-9, 0.6e-9]
+    time, waves = waveform(levels=levels, delays=delays)
+    small, large, wrong = alternating_times(time, waves)
+    assert small == pytest.approx(1.4, abs=0.01)
+    assert large == pytest.approx(0.6, abs=0.01)
+    assert wrong == 0
+    with pytest.raises(MeasureError):
+        alternating_times(*waveform(levels=[-SMALL, SMALL, -SMALL]))
