@@ -12,11 +12,11 @@ set n_row {
     {Mbot    nfet  6.0  0.15 bot_en    vss       bb       2}
     {Mxs     nfet  0.42 0.5  sample    bb        x        1}
     {Mxa     nfet  1.0  0.15 g         x         bb       1}
-    {Min     nfet  8.0  0.15 g         bb        vin      2}
-    {Msw     nfet  32.0 0.15 g         vin       vout     8}
+    {Min     nfet  9.0  0.15 g         bb        vin      2}
+    {Msw     nfet  36.0 0.15 g         vin       vout     8}
 }
 # Msw shares its diffusion so that vout takes only the four inner columns, and
-# Min is drawn with the same 4 um fingers beside it.
+# Min is drawn with the same 4.5 um fingers beside it.
 set shared {Msw Min}
 set hv_row {
     {Mgp     nvhv  16.0 0.5  vdd       gp        g        2}

@@ -52,8 +52,8 @@ so for some tens of ps its drain-source reaches 2.5 V.
 16 um at L 0.5 so that g still falls in about 0.2 ns.} 2880 370 0 0 0.2 0.2 {}
 T {Pulls g down in about
 0.12 ns, scaled with Msw.} 2880 490 0 0 0.2 0.2 {}
-T {W for 0.42 ns into the array at vin = 1.5 V,
-ss, 85 C, 1.62 V, the slowest crossing.} 3000 650 0 0 0.2 0.2 {}
+T {W for 0.42 ns into the drawn array (7.9 pF at tt)
+at vin = 1.5 V, ss, 85 C, 1.62 V, the slowest crossing.} 3000 650 0 0 0.2 0.2 {}
 N 0 30 1340 30 {lab=vdd}
 N 0 390 1340 390 {lab=vss}
 N 260 30 260 160 {lab=vdd}
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 2400 60 0 0 {name=l17 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2600 60 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 240 0 0 {name=Min
 L=0.15
-W=8
+W=9
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 2820 420 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 520 2 0 {name=l25 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 580 1 0 {name=Msw
 L=0.15
-W=32
+W=36
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -24,21 +24,38 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
 - The CDAC unit is a cap_mim_m3_1 of 2.5 um by 2.5 um (14.0 fF at tt, 512 units and 7.2 pF a
   side). The kit's reference model of that capacitor draws a relative sigma of 2.8% / sqrt(W L)
   an instance, which gives 1.12% a unit. The combined model that the benches load draws only
-  0.47% / sqrt(W L), and we size from the larger figure. Each bit-half is one kit instance with
-  mult, mf and m equal to its unit count, so it carries exactly its units' statistics.
-- The sampling switch (Msw 32 um) has a time constant of at most 0.45 ns with the array at every
-  corner and at the slow, hot, low-supply crossing. The short switch has at most 1.0 kOhm with
-  both plates at vcm. The reference is decoupled by 30 pF, which the bench's 20 ohm source
-  recharges so that vref's share of the plate difference is under 0.02 LSB 5 ns after the bit-8
-  step. The figures are in Results, from the schematic.
+  0.47% / sqrt(W L), and we size from the larger figure. In the schematic each bit-half is one
+  kit instance with mult, mf and m equal to its unit count, so it carries exactly its units'
+  statistics.
+- One CDAC side is drawn by layout/cdac.tcl: 16 rows of 32 units inside a ring of 100 dummy
+  units, every group of two or more units placed as a point mirror about the array's centre and
+  the single units in the middle, the top plate on metal4 and metal5 over the array and each
+  bottom-plate line on metal2 down to a metal3 bus at the driver edge (doc/cdac_layout.md). The
+  drawn side is 198.0 um by 89.5 um. LVS merges its 512 units into the schematic's bit-halves,
+  and every bench simulates the extracted array, one instance a unit.
+- The bootstrap switch is drawn by layout/bootstrap_switch.tcl with Msw and Min side by side, the
+  boost capacitors stacked over the logic and PMOS rows and vout taken out of Msw through the
+  gate channel, away from vin. The cascode above its gate pull-down (Mgp) is a thick-oxide
+  g5v0d10v5 device, so that every 1.8 V device stays within the kit's 1.95 V in every transient
+  at tt and slow_cold. Its time constant with the array is at most 0.45 ns at every corner and at
+  the slow, hot, low-supply crossing. The controller holds the switches open while rst_n is low,
+  so their boost capacitors recharge however long the reset lasts.
+- The short switch has at most 1.0 kOhm with both plates at vcm. The reference is decoupled by
+  21 pF, which the bench's 20 ohm source recharges so that vref's share of the plate difference
+  is under 0.02 LSB 5 ns after the bit-8 step; a larger decap recovers more slowly through that
+  source.
 - The comparator with its trim array is drawn by layout/comparator.tcl in Magic from the kit's
   device generators: a cross-coupled input quad, every other stage mirrored about one axis,
   dummies at the ends of each row and a guard ring round each row. Its drawn wiring (29.9 fF on xp
   and 29.1 fF on xn, extracted by `signoff run signoff/comparator.toml` on commit 47b673f)
-  replaces the MIM loads that the schematic first had. Every comparator
-  row runs on its extracted netlist (capacitance only).
+  replaces the MIM loads that the schematic first had.
+- The comparator, the CDAC and the bootstrap switches run from their extracted netlists
+  (capacitance only) under every row; the short switch, the drivers, clock_gen and vref_decap
+  are still schematics.
 
 ![Comparator layout](doc/comparator_layout.png)
+![CDAC layout, one side](doc/cdac_layout.png)
+![Bootstrap switch layout](doc/bootstrap_switch_layout.png)
 
 ## Results
 
@@ -133,13 +150,14 @@ above 1.95 V), trim_bench_cost (a trim run over 30 s) and ci_cost (the CI run ov
 ```
 make          # build netlists, CDAC and controller, then convert eight DC inputs at tt
 make test     # build, pytest, signoff run on every configuration in signoff/, pending list
-make layout   # draw the comparator in Magic (build/layout/comparator.gds)
+make layout   # draw the comparator, the CDAC side and the bootstrap switch in Magic (build/layout)
 make flow     # place and route the controller on sky130hd (build/flow), part of every build
 make crossings  # shortest benches at five crossing corners, outside CI (doc/crossings.md)
 make startup  # start-up over 20 mismatch samples at slow_cold, outside CI (doc/startup_mismatch.md)
 make model    # compile the model and its testbenches in Icarus (build/model)
 make top-plate      # model against 10 fF and 50 fF more on top_p at tt, outside CI (doc/top_plate_check.md)
 make sndr-mismatch  # model bench on 20 mismatch samples at fast_hot, outside CI (doc/sndr_mismatch.md)
+make sndr-weight-draw  # the model with CDAC weights drawn at 1.12% a unit, 20 seeds, outside CI (doc/sndr_mismatch.md)
 make datasheet-plots  # the datasheet's PNG plots in doc/plots from a sign-off and make sndr-mismatch
 ```
 
@@ -158,25 +176,25 @@ samples with the input held at +90%, 0 and -90% of full scale (doc/startup_misma
 
 The project needs xschem, ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3 with the kit's
 sky130A technology, OpenROAD-flow-scripts with OpenROAD and Yosys for the sky130hd flow, Python 3
-with NumPy and pytest (and matplotlib for the datasheet plots, outside CI), and `signoff`, the sign-off command of this
-machine, which runs its own DRC, LVS and extraction. `signoff run signoff/flensar.toml` judges
-every row of the specification at the tt, slow_cold and fast_hot corners,
-`signoff run signoff/comparator.toml` judges the drawn comparator (DRC, LVS, extraction and its
-decision row) and `signoff run signoff/crossing.toml` holds the sampling switch at the slow, hot,
-low-supply crossing. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN would mean
-that everything that failed is on the pending list. In the CI run named in Results all three
-ended SIGNOFF PASS, and the items that stay open (the bootstrap switch's oxide transients, the
-trim runs' and the CI run's cost) are the project's own rows in signoff/pending, which signoff
-does not judge.
+with NumPy and pytest (and matplotlib for the datasheet plots, outside CI), and `signoff`, the
+sign-off command of this machine, which runs its own DRC, LVS and extraction.
+`signoff run signoff/flensar.toml` judges every row of the specification and the project's own
+rows at the tt, slow_cold and fast_hot corners. signoff/comparator.toml, signoff/cdac.toml and
+signoff/bootstrap_switch.toml each judge one drawn block (DRC, LVS, extraction and one row on the
+block alone), and signoff/crossing.toml holds the sampling switch at the slow, hot, low-supply
+crossing. `make test` runs the whole circuit's configuration beside the other four, which share
+two cores one after another. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list (signoff/pending), which also holds the
+project's own open items.
 
 ## Interface
 
 | Port | Direction | Description |
 |---|---|---|
 | vinp, vinn | in | differential input, common mode 0.9 V, 50 ohm source in the benches |
-| vref | in | 1.2 V reference, 20 ohm source in the benches, decoupled on chip by 30 pF |
+| vref | in | 1.2 V reference, 20 ohm source in the benches, decoupled on chip by 21 pF |
 | clk | in | 60 MHz clock from a kit standard-cell buffer |
-| rst_n | in | asynchronous reset, active low; the trim runs after its release |
+| rst_n | in | asynchronous reset, active low; the sampling switches hold while it is low, and the trim runs after its release |
 | dout[9:0] | out | offset binary code, valid with dvalid |
 | dvalid | out | high for one cycle a conversion |
 | ready | out | high once the trim is done |
@@ -193,7 +211,7 @@ at the 42nd. The datasheet (doc/datasheet.md) gives the pins, conditions and eve
 |---|---|
 | xschem/ | leaf schematics drawn in xschem, each with its symbol |
 | spice/ | hand-written analog core, and the CDAC netlist with its generator |
-| layout/ | the Magic script that draws the comparator with its trim array, and its plot |
+| layout/ | the Magic scripts that draw the comparator with its trim array, one CDAC side and the bootstrap switch, and their plot |
 | crossings/ | the corners at the crossings of the specification's ranges and their table |
 | rtl/ | the controller and its d_cosim wrapper |
 | model/ | the real-number model of the channel and its tone and DC testbench |
@@ -201,5 +219,5 @@ at the 42nd. The datasheet (doc/datasheet.md) gives the pins, conditions and eve
 | benches/ | ngspice decks and command benches of signoff/flensar.toml |
 | measure/ | measurement code used by the benches |
 | tests/ | pytest tests, controller testbenches and the d_cosim smoke deck |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the configurations (whole circuit, the three drawn blocks, the slow-hot crossing) and the pending list |
 | doc/ | design review table and design failures |
