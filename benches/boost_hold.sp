@@ -20,11 +20,12 @@ xclk clk sample_en cmp_en short_en sample strobe short vdd vss clock_gen
 
 * SWITCH AND LOAD
 * The input sits at the top of the test range, where the boosted gate is
-* highest and leaks most.
+* highest and leaks most. The other side's input is its mirror about vcm.
 .param level = 1.5
 vin in_src 0 {level}
 rin in_src vin 50
-xsw vin top sample vdd vss bootstrap_switch
+vother vin_other 0 {2*vcm-level}
+xsw vin vin_other top sample vdd vss bootstrap_switch
 xplate top vref vss vref vref vref vref vref vref vref vref vss vss vss vss vss vss vss vss vref cdac
 
 .control

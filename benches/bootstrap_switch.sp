@@ -12,11 +12,12 @@ vsample sample 0 pwl(0 0 100n 0 100.1n {vdd})
 * SWITCH
 * The input steps through 0.3, 0.9 and 1.5 V from an ideal source. At each
 * level 100 uA is drawn from the plate, and the step across the switch gives
-* its resistance.
+* its resistance. The other side's input mirrors it about 0.9 V.
 .param plate = 7.2p
 .csparam plate = {plate}
 vin vin 0 pwl(0 0.3 160n 0.3 161n 0.9 220n 0.9 221n 1.5)
-xsw vin top sample vdd vss bootstrap_switch
+vother vin_other 0 pwl(0 1.5 160n 1.5 161n 0.9 220n 0.9 221n 0.3)
+xsw vin vin_other top sample vdd vss bootstrap_switch
 cplate top 0 {plate}
 iload top 0 pwl(0 0 130n 0 130.01n 100u 150n 100u 150.01n 0
 + 190n 0 190.01n 100u 210n 100u 210.01n 0 250n 0 250.01n 100u 270n 100u 270.01n 0)

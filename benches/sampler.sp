@@ -43,8 +43,8 @@ rinp in_src_p in_p 50
 rinn in_src_n in_n 50
 
 * SAMPLING SWITCHES
-xsw_p in_p top_p sample vdd vss bootstrap_switch
-xsw_n in_n top_n sample vdd vss bootstrap_switch
+xsw_p in_p in_n top_p sample vdd vss bootstrap_switch
+xsw_n in_n in_p top_n sample vdd vss bootstrap_switch
 
 * TOP PLATES IN THE SAMPLING STATE
 * The vref halves and the LSB sit on the bench's vref node and the ground halves
@@ -76,8 +76,11 @@ echo "$&tone $&amplitude" > sampler_tone.txt
 echo "side device oxide gate_source gate_drain drain_source" > sampler_oxide.txt
 let supply = vecmax(v(vdd))
 echo "supply $&supply" >> sampler_oxide.txt
+let other_p = v(in_n)
+let other_n = v(in_p)
 foreach side p n
   let input = v(in_{$side})
+  let other = other_{$side}
   let plate = v(top_{$side})
   let g = v(xsw_{$side}.g)
   let bt = v(xsw_{$side}.bt)
@@ -95,6 +98,10 @@ foreach side p n
   let gd = vecmax(abs(g - plate))
   let ds = vecmax(abs(plate - input))
   echo "$side Msw thin $&gs $&gd $&ds" >> sampler_oxide.txt
+  let gs = vecmax(abs(lo - other))
+  let gd = vecmax(abs(lo - plate))
+  let ds = vecmax(abs(plate - other))
+  echo "$side Mdum thin $&gs $&gd $&ds" >> sampler_oxide.txt
   let gs = vecmax(abs(g - input))
   let gd = vecmax(abs(g - bb))
   let ds = vecmax(abs(bb - input))

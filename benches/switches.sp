@@ -25,8 +25,8 @@ xclk clk sample_en cmp_en short_en sample strobe short vdd vss clock_gen
 * 63% time scaled by the switch's share of the switch and the source.
 vin in_src 0 pwl(0 0.3 160n 0.3 161n 0.9 220n 0.9 221n 1.5)
 rin in_src vin 50
-xsw vin top sample vdd vss bootstrap_switch
-xsw_other vcm_in top_other sample vdd vss bootstrap_switch
+xsw vin vcm_in top sample vdd vss bootstrap_switch
+xsw_other vcm_in vin top_other sample vdd vss bootstrap_switch
 vcm vcm_in 0 {vcm}
 iload top 0 pwl(0 0 130n 0 130.01n 100u 150n 100u 150.01n 0
 + 190n 0 190.01n 100u 210n 100u 210.01n 0 250n 0 250.01n 100u 270n 100u 270.01n 0)

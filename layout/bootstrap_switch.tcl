@@ -12,12 +12,15 @@ set n_row {
     {Mbot    nfet  6.0  0.15 bot_en    vss       bb       2}
     {Mxs     nfet  0.42 0.5  sample    bb        x        1}
     {Mxa     nfet  1.0  0.15 g         x         bb       1}
-    {Min     nfet  8.0  0.15 g         bb        vin      2}
+    {Min     nfet  8.0  0.15 g         vin       bb       2}
     {Msw     nfet  32.0 0.15 g         vin       vout     8}
+    {Mdum    nfet  32.0 0.15 vss       vin_other vout     8}
 }
 # Msw shares its diffusion so that vout takes only the four inner columns, and
-# Min is drawn with the same 4 um fingers beside it.
-set shared {Msw Min}
+# Min is drawn with the same 4 um fingers beside it. Min has vin on its outer
+# columns so that vin stays in c0 and never runs beside vout in c1. Mdum copies Msw exactly,
+# because its coupling from vin_other must equal that of Msw from vin.
+set shared {Msw Min Mdum}
 set hv_row {
     {Mgp     nvhv  16.0 0.5  vdd       gp        g        2}
 }
@@ -281,9 +284,11 @@ foreach cap $caps {
 
 # TRACKS
 # One metal2 track a net in each channel, in a fixed order.
+# vout comes first, so its stubs stop at the first line of c1 and vss is its
+# neighbour there.
 # sample_d sits between the supplies, away from sample_d1 and bot_en, whose
 # edges would otherwise kick it past the rails through the long parallel runs.
-set order {sample_d1 vss sample_d vdd bot_en sample sample_n bot_mid x g gp bb bt vin vout}
+set order {vout vss sample_d vdd sample_d1 bot_en sample sample_n bot_mid x g gp bb bt vin vin_other}
 set channel_nets [dict create]
 foreach terminal $terminals {
     lassign $terminal net x y channel
@@ -395,7 +400,7 @@ proc label_net {net} {
     error "no track to label $net"
 }
 set index 0
-foreach net {vin vout sample vdd vss} {
+foreach net {vin vin_other vout sample vdd vss} {
     label_net $net
     port make [incr index]
 }

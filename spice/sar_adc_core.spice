@@ -82,8 +82,8 @@ xdb1 db1 b1 vref vss cdac_driver
 + trim_sign trim_mag3 trim_mag2 trim_mag1 trim_mag0 trim_half top_p top_n cmp vdd vddd vss
 
 * sampling and trim short
-xsp vinp top_p sample vdd vss bootstrap_switch
-xsn vinn top_n sample vdd vss bootstrap_switch
+xsp vinp vinn top_p sample vdd vss bootstrap_switch
+xsn vinn vinp top_n sample vdd vss bootstrap_switch
 xshort top_p top_n short vdd vss short_switch
 
 * reference

@@ -52,6 +52,9 @@ so for some tens of ps its drain-source reaches 2.5 V.
 16 um at L 0.5 so that g still falls in about 0.2 ns.} 2880 370 0 0 0.2 0.2 {}
 T {Pulls g down in about
 0.12 ns, scaled with Msw.} 2880 490 0 0 0.2 0.2 {}
+T {Msw's size, always off. Its drawn source-drain coupling
+from the other side's input onto this plate cancels that of
+Msw (5.6 fF) in the differential held voltage.} 3130 700 0 0 0.2 0.2 {}
 T {W for 0.42 ns into the array at vin = 1.5 V,
 ss, 85 C, 1.62 V, the slowest crossing.} 3000 650 0 0 0.2 0.2 {}
 N 0 30 1340 30 {lab=vdd}
@@ -188,9 +191,15 @@ N 2900 330 2960 330 {lab=g}
 N 0 600 2600 600 {lab=vin}
 N 2600 600 2930 600 {lab=vin}
 N 2960 600 2960 660 {lab=vss}
-N 2990 600 3200 600 {lab=vout}
+N 2990 600 3100 600 {lab=vout}
+N 3100 600 3200 600 {lab=vout}
+N 3100 600 3100 780 {lab=vout}
+N 2990 780 3100 780 {lab=vout}
+N 0 780 2930 780 {lab=vin_other}
+N 2960 780 2960 840 {lab=vss}
 C {devices/iopin.sym} 0 600 0 1 {name=p_vin lab=vin}
 C {devices/iopin.sym} 3200 600 0 0 {name=p_vout lab=vout}
+C {devices/iopin.sym} 0 780 0 1 {name=p_vin_other lab=vin_other}
 C {devices/ipin.sym} 0 470 0 0 {name=p_sample lab=sample}
 C {devices/iopin.sym} 0 30 0 1 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} 0 390 0 1 {name=p_vss lab=vss}
@@ -503,3 +512,19 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2960 660 3 0 {name=l26 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 760 1 0 {name=Mdum
+L=0.15
+W=32
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 740 1 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 840 3 0 {name=l28 sig_type=std_logic lab=vss}

@@ -11,15 +11,18 @@ L 4 -50 -30 50 -30 {}
 L 4 50 -30 50 30 {}
 L 4 50 30 -50 30 {}
 L 4 -50 30 -50 -30 {}
-L 4 -70 -10 -50 -10 {}
-B 5 -72.5 -12.5 -67.5 -7.5 {name=vin dir=inout}
-T {vin} -45 -16 0 0 0.2 0.2 {}
+L 4 -70 -20 -50 -20 {}
+B 5 -72.5 -22.5 -67.5 -17.5 {name=vin dir=inout}
+T {vin} -45 -26 0 0 0.2 0.2 {}
+L 4 -70 0 -50 0 {}
+B 5 -72.5 -2.5 -67.5 2.5 {name=vin_other dir=inout}
+T {vin_other} -45 -6 0 0 0.2 0.2 {}
 L 4 50 -10 70 -10 {}
 B 5 67.5 -12.5 72.5 -7.5 {name=vout dir=inout}
 T {vout} 45 -16 0 1 0.2 0.2 {}
-L 4 -70 10 -50 10 {}
-B 5 -72.5 7.5 -67.5 12.5 {name=sample dir=in}
-T {sample} -45 4 0 0 0.2 0.2 {}
+L 4 -70 20 -50 20 {}
+B 5 -72.5 17.5 -67.5 22.5 {name=sample dir=in}
+T {sample} -45 14 0 0 0.2 0.2 {}
 L 4 0 -50 0 -30 {}
 B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
 T {vdd} 0 -26 0 0 0.2 0.2 {hcenter=true}
