@@ -284,11 +284,11 @@ foreach cap $caps {
 
 # TRACKS
 # One metal2 track a net in each channel, in a fixed order.
-# vout comes first, so its stubs stop at the first line of c1 and vss is its
-# neighbour there.
+# vout takes the first line of c1, so its stubs stay short and cross no other
+# track.
 # sample_d sits between the supplies, away from sample_d1 and bot_en, whose
 # edges would otherwise kick it past the rails through the long parallel runs.
-set order {vout vss sample_d vdd sample_d1 bot_en sample sample_n bot_mid x g gp bb bt vin vin_other}
+set order {vout sample_d1 vss sample_d vdd bot_en sample sample_n bot_mid x g gp bb bt vin vin_other}
 set channel_nets [dict create]
 foreach terminal $terminals {
     lassign $terminal net x y channel
@@ -320,7 +320,10 @@ proc track_y {channel net} {
 set trunk_x [dict create]
 set column 0
 set trunk_start [expr {max($right_edge, $cap_right) + 1.5}]
-foreach net $order {
+# g and bt take the first columns, so that their tracks are the shortest. Their
+# wiring takes from the boost and so adds to the on-resistance of Msw.
+foreach net [list g bt {*}$order] {
+    if {[dict exists $trunk_x $net]} continue
     set count 0
     dict for {channel nets} $channel_nets {
         if {[lsearch $nets $net] >= 0} {incr count}
