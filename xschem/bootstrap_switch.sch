@@ -54,7 +54,7 @@ T {Pulls g down in about
 0.12 ns, scaled with Msw.} 2880 490 0 0 0.2 0.2 {}
 T {Msw's size, always off. Its drawn source-drain coupling
 from the other side's input onto this plate cancels that of
-Msw (5.6 fF) in the differential held voltage.} 3130 700 0 0 0.2 0.2 {}
+Msw (about 5 fF) in the differential held voltage.} 3130 700 0 0 0.2 0.2 {}
 T {W for 0.42 ns into the array at vin = 1.5 V,
 ss, 85 C, 1.62 V, the slowest crossing.} 3000 650 0 0 0.2 0.2 {}
 N 0 30 1340 30 {lab=vdd}

@@ -568,3 +568,66 @@ so it grows with the input's slope. The held plate moves by about 0.08% of the i
 which near 2.4 MHz is up to 0.8 mV (0.3 LSB) on each side over a conversion. No row reads it, because the adc bench applies DC and the
 sampler bench reads the plates 5 ns after the opening edge. A dummy switch of the same drawing,
 held off, from the other side's input onto each plate would cancel it differentially.
+
+## Bootstrap switch hold feedthrough
+
+The first drawn switch coupled 5.55 fF from vin to vout in its extraction, so the held plate
+followed about 0.08% of its own input while the switch was open. Rerun on that layout (commit
+64c2490) with the row below, the sampler bench gave a hold droop of 382 uV at tt, against 0.8 uV on
+the schematic.
+
+Most of the coupling is in Msw itself. Its eight fingers put vin and vout columns side by side over
+the full 4 um finger width, on local interconnect and on metal1. With the metal1 of Msw's columns
+cut to a quarter of the finger at opposite ends (viasrc -25, viadrn +25), the extraction still gave
+3.3 fF, and the longer local-interconnect path would have added to the on-resistance that the
+slow-hot crossing is short of. That was not kept.
+
+We cancel the coupling instead. Mdum is a copy of Msw (32 um in eight 4 um fingers, L 0.15) with its
+gate on vss, drawn beside Msw in the same shared diffusion, from the new port vin_other onto vout.
+Every caller connects vin_other to the other side's input (sar_front_end, the sampler and switches
+benches) or to a source that mirrors the input about 0.9 V (the bootstrap_switch and boost_hold
+benches). Each plate then sees the two inputs through equal capacitances, which is common mode for
+a differential input.
+
+The first placement gave 6.24 fF from vin and 5.02 fF from vin_other, which would have left about a
+fifth of the droop. Min's vin columns went out through the gate channel c1, so vin had a track
+there next to vout's, and vout's track grew with Mdum. Min now has vin on its outer columns, so
+vin stays in c0, and vout takes the first line of c1, so that its stubs cross no other track. The
+extraction then gives 5.027 fF from vin and 5.028 fF from vin_other.
+
+Mdum lengthens the n row by 5.2 um, and every track to the trunks on the right grows with it. That
+put 3.3 fF more on g and 2.4 fF more on bt, which lowers the boost. On the slow-hot crossing
+(`signoff sim` of the switches bench at slow_hot) sampler_time_constant went from 0.4377 ns on the
+old layout to 0.4425 ns, and Msw's resistance at 1.5 V from 51.16 to 51.59 ohm. g and bt now take
+the first two trunk columns, which leaves g with 36.9 fF of wiring (41.6 fF on the old layout) and
+gives 0.4353 ns.
+
+The trunk order also moves the edge ringing on sample_n that sets the fast_hot rating excess
+(Mgd gate-source). Each of these was a `signoff sim signoff/flensar.toml sampler --corner
+fast_hot` on the extracted switch:
+
+| Trunk columns | Rating excess at fast_hot |
+|---|---|
+| As before, in the net order | 85.07 mV |
+| g and bt first | 87.16 mV |
+| g, bt, sample_n and bot_en first | 97.43 mV |
+| g and bt first, bot_en and sample_n last | 94.15 mV |
+
+| g first, then the net order (0.4392 ns on the crossing) | 86.26 mV |
+| g and bt first, Min drawn as before (0.4357 ns on the crossing) | 86.96 mV |
+
+We kept g and bt first with Min's vin outside. The fast_hot excess stays open under
+bootstrap_oxide_transients. With that layout the sampler bench on the extracted switch (`signoff
+sim signoff/flensar.toml sampler` at each corner, bootstrap switch, comparator and CDAC extracted,
+the rest schematic) gave:
+
+| Corner | Worst thin device | Rating | Excess | SNDR | Hold droop |
+|---|---|---|---|---|---|
+| tt | 1.895 V, Mgd gate-source | 1.95 V | -55.4 mV | 86.5 dB | 1.57 uV |
+| slow_cold | 1.724 V, Mgd gate-source | 1.95 V | -226.3 mV | 82.7 dB | 2.16 uV |
+| fast_hot | 2.067 V, Mgd gate-source | 1.98 V | 87.2 mV | 87.7 dB | 1.05 uV |
+
+Mdum's own terminals stay within 1.43 V. The switches bench gave sampler_time_constant of 0.258,
+0.349 and 0.201 ns at tt, slow_cold and fast_hot. `signoff run signoff/bootstrap_switch.toml`
+passed DRC, LVS and bootstrap_time_constant at 0.234, 0.269 and 0.215 ns, on 2,278 um2 with 322 fF
+of extracted wiring, and `signoff run signoff/crossing.toml` passed at 0.4353 ns.
