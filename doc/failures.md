@@ -572,9 +572,11 @@ held off, from the other side's input onto each plate would cancel it differenti
 ## Bootstrap switch hold feedthrough
 
 The first drawn switch coupled 5.55 fF from vin to vout in its extraction, so the held plate
-followed about 0.08% of its own input while the switch was open. Rerun on that layout (commit
-64c2490) with the row below, the sampler bench gave a hold droop of 382 uV at tt, against 0.8 uV on
-the schematic.
+followed about 0.08% of its own input while the switch was open. The project row
+sampler_hold_droop now holds the sampler bench's hold_droop_uv to 50 uV at every corner. On the
+layout, netlist and sampler deck of commit 64c2490 (`signoff sim` with a copy of
+signoff/flensar.toml pointing at them) the row failed with 382 uV at tt and 452 uV at fast_hot,
+against 0.8 uV on the schematic.
 
 Most of the coupling is in Msw itself. Its eight fingers put vin and vout columns side by side over
 the full 4 um finger width, on local interconnect and on metal1. With the metal1 of Msw's columns
@@ -603,18 +605,18 @@ the first two trunk columns, which leaves g with 36.9 fF of wiring (41.6 fF on t
 gives 0.4353 ns.
 
 The trunk order also moves the edge ringing on sample_n that sets the fast_hot rating excess
-(Mgd gate-source). Each of these was a `signoff sim signoff/flensar.toml sampler --corner
-fast_hot` on the extracted switch:
+(Mgd gate-source), which was 81.0 mV on the old layout. The excess is from `signoff sim
+signoff/flensar.toml sampler --corner fast_hot` and the crossing from the switches bench at
+slow_hot, both on the extracted switch:
 
-| Trunk columns | Rating excess at fast_hot |
-|---|---|
-| As before, in the net order | 85.07 mV |
-| g and bt first | 87.16 mV |
-| g, bt, sample_n and bot_en first | 97.43 mV |
-| g and bt first, bot_en and sample_n last | 94.15 mV |
-
-| g first, then the net order (0.4392 ns on the crossing) | 86.26 mV |
-| g and bt first, Min drawn as before (0.4357 ns on the crossing) | 86.96 mV |
+| Trunk columns | Rating excess at fast_hot | Crossing |
+|---|---|---|
+| In the net order, as before | 85.07 mV | 0.4425 ns |
+| g and bt first | 87.16 mV | 0.4353 ns |
+| g first, then the net order | 86.26 mV | 0.4392 ns |
+| g and bt first, Min drawn as before | 86.96 mV | 0.4357 ns |
+| g, bt, sample_n and bot_en first | 97.43 mV | not run |
+| g and bt first, bot_en and sample_n last | 94.15 mV | not run |
 
 We kept g and bt first with Min's vin outside. The fast_hot excess stays open under
 bootstrap_oxide_transients. With that layout the sampler bench on the extracted switch (`signoff
@@ -628,6 +630,7 @@ the rest schematic) gave:
 | fast_hot | 2.067 V, Mgd gate-source | 1.98 V | 87.2 mV | 87.7 dB | 1.05 uV |
 
 Mdum's own terminals stay within 1.43 V. The switches bench gave sampler_time_constant of 0.258,
-0.349 and 0.201 ns at tt, slow_cold and fast_hot. `signoff run signoff/bootstrap_switch.toml`
+0.349 and 0.201 ns at tt, slow_cold and fast_hot (0.259 ns at tt on the old layout, rerun the same
+way). `signoff run signoff/bootstrap_switch.toml`
 passed DRC, LVS and bootstrap_time_constant at 0.234, 0.269 and 0.215 ns, on 2,278 um2 with 322 fF
 of extracted wiring, and `signoff run signoff/crossing.toml` passed at 0.4353 ns.
