@@ -630,7 +630,7 @@ the rest schematic) gave:
 | fast_hot | 2.067 V, Mgd gate-source | 1.98 V | 87.2 mV | 87.7 dB | 1.05 uV |
 
 Mdum's own terminals stay within 1.43 V. The switches bench gave sampler_time_constant of 0.258,
-0.349 and 0.201 ns at tt, slow_cold and fast_hot (0.259 ns at tt on the old layout, rerun the same
+0.349 and 0.201 ns at tt, slow_cold and fast_hot (0.2595 ns at tt on the old layout, rerun the same
 way). `signoff run signoff/bootstrap_switch.toml`
 passed DRC, LVS and bootstrap_time_constant at 0.234, 0.269 and 0.215 ns, on 2,278 um2 with 322 fF
 of extracted wiring, and `signoff run signoff/crossing.toml` passed at 0.4353 ns.
