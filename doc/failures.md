@@ -617,8 +617,10 @@ slow_hot, both on the extracted switch:
 | g and bt first, Min drawn as before | 86.96 mV | 0.4357 ns |
 | g, bt, sample_n and bot_en first | 97.43 mV | not run |
 | g and bt first, bot_en and sample_n last | 94.15 mV | not run |
+| g and bt first, bot_mid between bot_en and sample_n | 87.61 mV | 0.4352 ns |
 
-We kept g and bt first with Min's vin outside. The fast_hot excess stays open under
+The last row moves only c3's tracks, where sample_n ran beside bot_en (8.1 fF between them, 6.7 fF
+on the old layout). We kept g and bt first with Min's vin outside. The fast_hot excess stays open under
 bootstrap_oxide_transients. With that layout the sampler bench on the extracted switch (`signoff
 sim signoff/flensar.toml sampler` at each corner, bootstrap switch, comparator and CDAC extracted,
 the rest schematic) gave:
