@@ -635,4 +635,7 @@ Mdum's own terminals stay within 1.43 V. The switches bench gave sampler_time_co
 0.349 and 0.201 ns at tt, slow_cold and fast_hot (0.2595 ns at tt on the old layout, rerun the same
 way). `signoff run signoff/bootstrap_switch.toml`
 passed DRC, LVS and bootstrap_time_constant at 0.234, 0.269 and 0.215 ns, on 2,278 um2 with 322 fF
-of extracted wiring, and `signoff run signoff/crossing.toml` passed at 0.4353 ns.
+of extracted wiring, and `signoff run signoff/crossing.toml` passed at 0.4353 ns. The boost_hold
+bench (by hand at fast_hot, with vin_other at 0.3 V) gave a boost of 1.694 V at the start and
+0.847 V after 100 us, against 1.682 V and 0.847 V on the first cut, and the vref bench at tt
+(sar_adc_core with the new port) met vref_share with 0.0021 LSB.
