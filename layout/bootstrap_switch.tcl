@@ -18,8 +18,9 @@ set n_row {
 }
 # Msw shares its diffusion so that vout takes only the four inner columns, and
 # Min is drawn with the same 4 um fingers beside it. Min has vin on its outer
-# columns so that vin stays in c0 and never runs beside vout in c1. Mdum copies Msw exactly,
-# because its coupling from vin_other must equal that of Msw from vin.
+# columns, so vin stays in c0 and never runs beside vout in c1. Mdum is drawn
+# as a copy of Msw, because its coupling from vin_other must match that of Msw
+# from vin to cancel the feedthrough.
 set shared {Msw Min Mdum}
 set hv_row {
     {Mgp     nvhv  16.0 0.5  vdd       gp        g        2}
