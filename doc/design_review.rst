@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before any design work by working concrete cases through it by hand: ordinary
 operation, limits and mode changes, and the budgets. A second reading of the plan added cases S1 to
 S3, and a reading of the first cut's netlists, benches and figures with the kit's capacitor model
-added DR11 to DR18, and the sampler deck's first run added DR19. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+added DR11 to DR18, and the sampler deck's first run added DR19. A reading of the release that met
+every row, as a design review looking for faults that no bench shows, added DR20 to DR27. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Runs now" means the test is part of ``make test``; otherwise the row names the
 part that will bring it. Figures in the failing cases and fixes are the review's own hand
 calculations, not simulations. Figures under "Covered by" come from the CI run named in README.md's
-results, with the comparator extracted from its layout and every other block on its schematic.
+results, with the comparator, the CDAC and the bootstrap switches extracted from their layouts and
+every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +167,9 @@ results, with the comparator extracted from its layout and every other block on 
      - Minor
      - The model takes the weights normalised to their sum and the gain from sar_adc_core alone.
      - Row model_agreement at every corner (runs now): the adc bench runs the model on its eight
-       DC inputs with its own gain and the cdac weights normalised to their sum, noise off.
+       DC inputs with its own gain and the cdac weights normalised to their sum, noise off. The
+       top plate's own parasitic now comes from the drawn CDAC (99 fF a side, 1.1 to 1.5% of the
+       array, signoff/cdac.toml).
    * - DR17
      - Doubling the switch without its boost capacitor boosts to 0.86 vdd, about 67 ohm and 0.51 ns
        at vin = 1.5 V.
@@ -194,7 +198,83 @@ results, with the comparator extracted from its layout and every other block on 
      - sampler bench, which prints every device's worst voltages at every corner (runs now). In
        its 33 samples Mgp peaks at 2.19 to 2.31 V over the three corners, Mbot's gate-source at
        1.953 V at tt, and nine devices at 2.00 to 2.14 V at fast_hot, whose supply is 1.98 V.
-       These are listed in signoff/pending as bootstrap_oxide_transients.
+       Mgp is now a thick-oxide g5v0d10v5 device and sample_d is held by a small MIM, and the
+       sampler bench prints each device's excess over its rating: rows sampler_rating_excess
+       (1.95 V at tt and slow_cold, met) and sampler_rating_excess_fast_hot (the 1.98 V supply,
+       open with its attempts in doc/failures.md and signoff/pending).
+   * - DR20
+     - The controller's reset value of sample_en was 1, so the bootstrap switches tracked for as
+       long as rst_n was low and their boost leaked away. Held in track for 100 us at fast_hot, the
+       old switch kept 0.83 V of its 1.80 V boost (benches/boost_hold.sp, doc/failures.md), so a
+       long reset with +90% held would have left the plates away from vcm when the trim starts.
+     - Serious
+     - sample_en is its own flop, cleared by rst_n directly, and rises on the edge that ends the
+       synchroniser, so the switches hold (and their boost recharges) during reset and cycles 0
+       and 1 are a fresh track.
+     - controller_reset bench, rows reset_values and reset_holds_switches (runs now), with the
+       planted fault reset_tracks; adc bench, which holds rst_n low for 100 us with the clock
+       stopped and +90% of full scale on the input, row trim_common_mode at most 20 mV at every
+       corner (runs now).
+   * - DR21
+     - model_agreement compared a model without the sampler's gain, delay and distortion, with its
+       offset nudged to the trim bench's code, not to the code that the adc run's own trim found.
+     - Serious
+     - The adc bench runs the model with the model bench's whole parameter set at its corner
+       (block_parameters in benches/parameters.py), its offset settled to the run's own trim code
+       and taken at that code from the trim bench (trimmed_offset_mv), and prints both sets of
+       eight codes. The sampler's own offset is carried too. The half-LSB offset on the negative
+       half was not seen on the eight levels of the bench; the differences left are near ties of
+       0.1 to 0.45 mV whose sign changes between corners.
+     - adc bench, row model_agreement at every corner (runs now).
+   * - DR22
+     - vref_share weighted a vref error by 128/512, but after the bit-8 step the plate difference
+       moves by (384 - 128)/512 = 1/2 of it, so the figure read half its true value.
+     - Serious for the row
+     - The share comes from the deck's DAC state (measure/vref.py difference_share). The row then
+       failed at slow_cold with the 30 pF decap (0.0255 LSB), so the decap went to 21 pF, which
+       recovers faster through the bench's 20 ohm; the read instant is unchanged.
+     - vref bench, row vref_share at most 0.02 LSB at every corner (runs now).
+   * - DR23
+     - Decision time was measured only at trim code zero, while real parts sit near codes 7 to 8
+       with up to 23 fF more on one first-stage node at the full code.
+     - Serious
+     - The decision bench bisects the threshold of the full code of either sign and times
+       strobes at +-2.3 mV about it, beside code zero, in both configurations.
+     - decision bench, row decision_time (worst of the three codes) at every corner, in
+       signoff/flensar.toml and signoff/comparator.toml (runs now).
+   * - DR24
+     - decision_latch_check could not fail: an uncounted first strobe put both copies into the
+       same latch state, and every timed strobe followed an opposite decision.
+     - Serious as a check
+     - The first strobe of each copy is timed from opposite starting states of the output latch,
+       and the pattern + + - - + - times repeated decisions too (a repeated decision to the latch
+       node that sets it). The row compares the copies on every later strobe.
+     - decision bench, row decision_latch_check (runs now); the planted fault latch_held, a copy
+       whose output latch is held by a source, makes it fail (16,184 ps at tt).
+   * - DR25
+     - The first decision after the two idle sampling cycles, in which tail1 and tail2 float, was
+       never measured; a different offset there would show as a step at mid-scale.
+     - Minor
+     - benches/first_strobe.sp bisects the threshold of the third strobe in a row and of the first
+       strobe after two cycles without strobes, side by side, through clock_gen.
+     - first_strobe bench, row first_strobe_shift at most 0.2 mV at every corner (runs now).
+   * - DR26
+     - Nothing checked how far the top plates swing outside the rails when the DAC returns to its
+       sampling state and the switch turns on.
+     - Minor
+     - The adc run takes the lowest and highest top-plate voltage from 1 ns before to 5 ns after
+       each rise of sample_en.
+     - adc bench, row top_plate_excursion at most 0.3 V outside the rails at every corner (runs
+       now).
+   * - DR27
+     - Every simulated mismatch sample draws the combined model's 0.47% / sqrt(W L); the 1.12% a
+       unit that the unit was sized for had no run behind it.
+     - Minor
+     - benches/weight_draw.py runs the model on 20 fixed seeds with each bit-half's weight drawn
+       at 1.12% over the square root of its unit count, every other parameter from one model
+       bench run at fast_hot.
+     - make sndr-weight-draw, outside CI, recorded in doc/sndr_mismatch.md with the INL and DNL
+       plot of its lowest seed (doc/plots/inl_dnl_weight_draw.png).
    * - S1
      - The SNDR row takes nothing from the bootstrapped switch, and the adc bench applies only DC.
        A sampler giving 50 dB at slow_cold would leave the true SNDR near 49.5 dB while the model
