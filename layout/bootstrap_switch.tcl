@@ -56,20 +56,7 @@ if {[info exists env(BOOTSTRAP_SWITCH_GDS)]} {set gds_out $env(BOOTSTRAP_SWITCH_
 
 # HELPERS
 
-proc on_grid {value} {
-    global grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source layout/paint.tcl
 
 proc place {cell x y} {
     box values 0 0 0 0

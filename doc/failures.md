@@ -623,7 +623,7 @@ slow_hot, both on the extracted switch:
 
 The last row moves only c3's tracks, where sample_n ran beside bot_en (8.1 fF between them, 6.7 fF
 on the old layout). We kept g and bt first with Min's vin outside. The fast_hot excess stays open under
-bootstrap_oxide_transients. With that layout the sampler bench on the extracted switch (`signoff
+the row sampler_rating_excess_fast_hot in signoff/pending. With that layout the sampler bench on the extracted switch (`signoff
 sim signoff/flensar.toml sampler` at each corner, bootstrap switch, comparator and CDAC extracted,
 the rest schematic) gave:
 
