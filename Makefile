@@ -116,11 +116,12 @@ CROSSING_BENCHES := decision kickback noise switches vref trim
 
 crossings: build layout
 	@rm -rf build/crossings
+	@git rev-parse --short HEAD > build/crossings.commit
 	@for corner in $(CROSSINGS); do \
 	    $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 2 -j 1 \
 	        --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 & \
 	done; wait
-	$(PYTHON) crossings/crossings_table.py build/crossings > doc/crossings.md
+	$(PYTHON) crossings/crossings_table.py build/crossings $$(cat build/crossings.commit) > doc/crossings.md
 
 clean:
 	rm -rf build spec

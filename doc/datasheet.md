@@ -155,7 +155,7 @@ channel another 20% for the routing between blocks.
 
 The plots are made by doc/plot_datasheet.py (`make datasheet-plots`) from the model bench's
 fast_hot run in the sign-off named above and from the `make sndr-mismatch` run named in
-doc/sndr_mismatch.md. The layout plot is layout/plot_layout.py's.
+doc/sndr_mismatch.md. The layout plots are layout/plot_layout.py's (`make layout-plot`).
 
 ![Output spectrum of the model at 2.4 MHz, -1 dBFS, fast_hot](plots/spectrum.png)
 
@@ -185,19 +185,23 @@ trim run that feeds each sample's model in the same run.
 
 ![Comparator layout](comparator_layout.png)
 
+![CDAC layout, one side](cdac_layout.png)
+
+![Bootstrap switch layout](bootstrap_switch_layout.png)
+
 ## Limits of this release
 
 - One channel is built. The Q channel, which will share the controller, and background trim
   tracking are not part of this release.
-- The comparator is simulated from its extracted layout (capacitance only). Every other analog
-  block is simulated from its schematic with estimated wire loads, and the CDAC, switches,
-  drivers, clock_gen and vref_decap are not drawn yet.
+- The comparator, the CDAC and the bootstrap switches are simulated from their extracted layouts
+  (capacitance only). The short switch, the drivers, clock_gen and vref_decap are simulated from
+  their schematics, and the routes between blocks (150 fF on vref) are estimates.
 - ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise on
   its integrating stage over the measured integration window.
 - SNDR comes from the real-number model, whose parameters come from transistor runs at the same
   corner in the same sign-off run. The transistors themselves are run on DC inputs only.
-- The drain-source voltage of Mgp in the bootstrap switch peaks above the 1.95 V to which the kit
-  documents its 1.8 V devices, for some tens of ps at each turn-off (signoff/pending,
-  bootstrap_oxide_transients).
+- At fast_hot some 1.8 V devices of the bootstrap switch see up to 87 mV more than the 1.98 V
+  supply for tens of picoseconds at the switching edges (row sampler_rating_excess_fast_hot,
+  open in signoff/pending). At tt and slow_cold every device stays within 1.95 V.
 - The controller's power is an estimate of the flow at its slow corner, and is not part of the
   power row.
