@@ -45,9 +45,10 @@ datasheet-plots:
 # 1.12% a unit, every other parameter from one model bench run at fast_hot
 # (WEIGHT_DRAW_RUN, for example a sign-off's). Needs matplotlib for the plot.
 WEIGHT_DRAW_RUN ?= build/signoff/flensar/spec/model/fast_hot
+WEIGHT_DRAW_SOURCE ?= the model bench's fast_hot run in build/signoff
 .PHONY: sndr-weight-draw
 
 sndr-weight-draw:
 	@$(commit_name); \
 	$(PYTHON) -m benches.weight_draw $(WEIGHT_DRAW_RUN) doc/sndr_mismatch.md --commit "$$commit" \
-	    --plot doc/plots/inl_dnl_weight_draw.png
+	    --source "$(WEIGHT_DRAW_SOURCE)" --plot doc/plots/inl_dnl_weight_draw.png

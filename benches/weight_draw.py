@@ -103,6 +103,7 @@ def main():
     parser.add_argument("model_run", type=pathlib.Path, help="a model bench's run folder (holding tone/parameters.txt)")
     parser.add_argument("document", type=pathlib.Path)
     parser.add_argument("--commit", required=True)
+    parser.add_argument("--source", help="how the document names the model bench run (default: its folder)")
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--plot", type=pathlib.Path, help="INL and DNL plot of the lowest seed (needs matplotlib)")
     args = parser.parse_args()
@@ -114,7 +115,7 @@ def main():
         subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", "flensar_tone_bench",
                         *(str(ROOT / source) for source in MODEL_SOURCES)], check=True)
         results = {seed: run_sample(compiled, parameters, seed, work / str(seed)) for seed in range(1, args.seeds + 1)}
-        text, met = section(results, args.model_run, args.commit)
+        text, met = section(results, args.source or args.model_run, args.commit)
         replace_section(args.document, MARK, text)
         lowest = min(results, key=lambda seed: results[seed][0])
         print(f"lowest seed {lowest}: {results[lowest][0]:.2f} dB")

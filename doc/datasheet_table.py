@@ -36,22 +36,23 @@ CONFIGS = ("flensar", "comparator", "cdac", "bootstrap_switch")
 
 
 def limits(*paths):
-    """{about: name} of the rows of a configuration and of the locked limits that it includes."""
+    """{about: [(name, bench)]} of the rows of a configuration and of the locked limits that it
+    includes, in their order. Two rows may share their text (dc_codes_typical and dc_codes)."""
     rows = {}
     for path in paths:
         for spec in tomllib.loads(path.read_text()).get("spec", []):
-            rows[spec["about"]] = (spec["name"], spec["figure"].split(".")[0])
+            rows.setdefault(spec["about"], []).append((spec["name"], spec["figure"].split(".")[0]))
     return rows
 
 
 def read_table(path):
-    """{about: (limit, status)} from signoff's spec/table.md."""
-    found = {}
+    """[(about, limit, status)] from signoff's spec/table.md, in its order."""
+    found = []
     for line in path.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise SystemExit(f"{path}: cannot read the line '{line}'")
-        found[cells[0]] = (cells[1], cells[7])
+        found.append((cells[0], cells[1], cells[7]))
     return found
 
 
@@ -76,10 +77,11 @@ def arrange(folder, names):
     table = read_table(folder / "spec" / "table.md")
     values = read_values(folder / "spec" / "values.csv")
     lines = []
-    for about, (limit, status) in table.items():
-        if about not in names:
-            raise SystemExit(f"{folder}: no row of the limits has the text '{about}'")
-        name, bench = names[about]
+    left = {about: list(rows) for about, rows in names.items()}
+    for about, limit, status in table:
+        if not left.get(about):
+            raise SystemExit(f"{folder}: no row of the limits is left with the text '{about}'")
+        name, bench = left[about].pop(0)
         if bench not in NETLISTS:
             raise SystemExit(f"{folder}: no netlist is named for bench {bench}")
         found = values.get(name, [])
