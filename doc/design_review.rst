@@ -214,7 +214,8 @@ every other block on its schematic.
      - controller_reset bench, rows reset_values and reset_holds_switches (runs now), with the
        planted fault reset_tracks; adc bench, which holds rst_n low for 100 us with the clock
        stopped and +90% of full scale on the input, row trim_common_mode at most 20 mV at every
-       corner (runs now).
+       corner (runs now), 4.4 to 12.1 mV. The drawn switch held in track for 100 us at fast_hot
+       keeps 0.85 V of boost, as the old one did (doc/failures.md).
    * - DR21
      - model_agreement compared a model without the sampler's gain, delay and distortion, with its
        offset nudged to the trim bench's code, not to the code that the adc run's own trim found.
@@ -225,7 +226,8 @@ every other block on its schematic.
        eight codes. The sampler's own offset is carried too. The half-LSB offset on the negative
        half was not seen on the eight levels of the bench; the differences left are near ties of
        0.1 to 0.45 mV whose sign changes between corners.
-     - adc bench, row model_agreement at every corner (runs now).
+     - adc bench, row model_agreement at every corner (runs now): 1 LSB at tt and fast_hot (the
+       first of the eight codes) and 0 at slow_cold.
    * - DR22
      - vref_share weighted a vref error by 128/512, but after the bit-8 step the plate difference
        moves by (384 - 128)/512 = 1/2 of it, so the figure read half its true value.
@@ -233,7 +235,8 @@ every other block on its schematic.
      - The share comes from the deck's DAC state (measure/vref.py difference_share). The row then
        failed at slow_cold with the 30 pF decap (0.0255 LSB), so the decap went to 21 pF, which
        recovers faster through the bench's 20 ohm; the read instant is unchanged.
-     - vref bench, row vref_share at most 0.02 LSB at every corner (runs now).
+     - vref bench, row vref_share at most 0.02 LSB at every corner (runs now), 0.0011 to 0.0068
+       LSB on the drawn CDAC.
    * - DR23
      - Decision time was measured only at trim code zero, while real parts sit near codes 7 to 8
        with up to 23 fF more on one first-stage node at the full code.
@@ -241,7 +244,8 @@ every other block on its schematic.
      - The decision bench bisects the threshold of the full code of either sign and times
        strobes at +-2.3 mV about it, beside code zero, in both configurations.
      - decision bench, row decision_time (worst of the three codes) at every corner, in
-       signoff/flensar.toml and signoff/comparator.toml (runs now).
+       signoff/flensar.toml and signoff/comparator.toml (runs now), 2.085 ns worst (slow_cold,
+       code zero); the full codes decide in 2.02 to 2.03 ns at slow_cold.
    * - DR24
      - decision_latch_check could not fail: an uncounted first strobe put both copies into the
        same latch state, and every timed strobe followed an opposite decision.
@@ -250,14 +254,16 @@ every other block on its schematic.
        and the pattern + + - - + - times repeated decisions too (a repeated decision to the latch
        node that sets it). The row compares the copies on every later strobe.
      - decision bench, row decision_latch_check (runs now); the planted fault latch_held, a copy
-       whose output latch is held by a source, makes it fail (16,184 ps at tt).
+       whose output latch is held by a source, makes it fail (15,983 to 16,277 ps in the CI run's
+       faults check).
    * - DR25
      - The first decision after the two idle sampling cycles, in which tail1 and tail2 float, was
        never measured; a different offset there would show as a step at mid-scale.
      - Minor
      - benches/first_strobe.sp bisects the threshold of the third strobe in a row and of the first
        strobe after two cycles without strobes, side by side, through clock_gen.
-     - first_strobe bench, row first_strobe_shift at most 0.2 mV at every corner (runs now).
+     - first_strobe bench, row first_strobe_shift at most 0.2 mV at every corner (runs now),
+       0.020 to 0.029 mV.
    * - DR26
      - Nothing checked how far the top plates swing outside the rails when the DAC returns to its
        sampling state and the switch turns on.
@@ -265,7 +271,7 @@ every other block on its schematic.
      - The adc run takes the lowest and highest top-plate voltage from 1 ns before to 5 ns after
        each rise of sample_en.
      - adc bench, row top_plate_excursion at most 0.3 V outside the rails at every corner (runs
-       now).
+       now): the plates stay at least 0.14 V inside the rails.
    * - DR27
      - Every simulated mismatch sample draws the combined model's 0.47% / sqrt(W L); the 1.12% a
        unit that the unit was sized for had no run behind it.
@@ -274,7 +280,8 @@ every other block on its schematic.
        at 1.12% over the square root of its unit count, every other parameter from one model
        bench run at fast_hot.
      - make sndr-weight-draw, outside CI, recorded in doc/sndr_mismatch.md with the INL and DNL
-       plot of its lowest seed (doc/plots/inl_dnl_weight_draw.png).
+       plot of its lowest seed (doc/plots/inl_dnl_weight_draw.png): 20 of 20 seeds from 58.46 to
+       59.91 dB with the CI run's fast_hot parameters.
    * - S1
      - The SNDR row takes nothing from the bootstrapped switch, and the adc bench applies only DC.
        A sampler giving 50 dB at slow_cold would leave the true SNDR near 49.5 dB while the model

@@ -168,9 +168,11 @@ Every drawn area above is from the CI run of commit 1c0d666.
 
 ## Plots
 
-The plots are made by doc/plot_datasheet.py (`make datasheet-plots`) from the model bench's
-fast_hot run in the sign-off named above and from the `make sndr-mismatch` run named in
-doc/sndr_mismatch.md. The layout plots are layout/plot_layout.py's (`make layout-plot`).
+The first four plots are made by doc/plot_datasheet.py (`make datasheet-plots`) from the model
+bench's fast_hot run in the CI run of commit fb974ff and from the `make sndr-mismatch` run of commit
+8790df9, both of the previous release, on the schematic CDAC and bootstrap switch; they were not
+made again for this one. The plot of drawn weights comes from `make sndr-weight-draw` on the CI run
+of commit 1c0d666, and the layout plots are layout/plot_layout.py's (`make layout-plot`).
 
 ![Output spectrum of the model at 2.4 MHz, -1 dBFS, fast_hot](plots/spectrum.png)
 
@@ -188,8 +190,7 @@ hundredths of an LSB of its nominal value.
 The next two plots hold the 20 samples of the SNDR-over-mismatch run (doc/sndr_mismatch.md,
 commit 8790df9, fast_hot): the model's SNDR, with parameters from the comparator extracted and
 every other block's schematic, reached 57 dB in every sample, from 60.07 to 60.35 dB. The samples draw
-the combined model's capacitor mismatch, 0.47% / sqrt(W L); the reference model's 2.8% /
-sqrt(W L), from which the unit was sized, was not simulated.
+the combined model's capacitor mismatch, 0.47% / sqrt(W L).
 
 ![SNDR of the mismatch samples](plots/sndr_mismatch.png)
 
@@ -197,6 +198,13 @@ sqrt(W L), from which the unit was sized, was not simulated.
 
 The trim residuals are the transistors' own (comparator extracted, clock_gen schematic), from the
 trim run that feeds each sample's model in the same run.
+
+![INL and DNL with CDAC weights drawn at 1.12% a unit](plots/inl_dnl_weight_draw.png)
+
+The unit was sized from the kit reference model's 2.8% / sqrt(W L), 1.12% at 2.5 um. With each
+bit-half's weight drawn at that figure and every other parameter from the fast_hot model bench run
+of commit 1c0d666, the model reached 57 dB on 20 of 20 seeds, from 58.46 to 59.91 dB
+(doc/sndr_mismatch.md). The plot is the ramp of the lowest seed, noise off, endpoint fit.
 
 ![Comparator layout](comparator_layout.png)
 

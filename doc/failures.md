@@ -142,7 +142,7 @@ plates at vcm (switches bench, commit b258ec4), above the 1.0 kOhm that two sett
 with 7.2 pF plates. The PMOS halves are 16 um each and the NMOS halves 3 um, for 0.80 kOhm
 (commit 63013a5).
 
-## Trim runs over 30 s (open)
+## Trim runs over 30 s (open at slow_cold)
 
 Each trim run took 67 s on one core at slow_cold (one run of the deck of commit d8ec7be, with
 ngspice's own analysis time). Most of it went into the 37,000 time points that gear integration at
@@ -157,9 +157,14 @@ reltol 1e-4 and a 100 ps print step forced, with 10,000 more rejected. Three att
   also keeps a second test at code zero out of the last phase, where a residual close to zero
   would meet it twice.
 
-On the extracted comparator a run now takes about 35 s with two runs on the machine, and 37 to
-62 s (median 49 s) in the CI run of commit dadd6fd with every core busy, against 30 s. The row
-stays open in signoff/pending.
+On the extracted comparator a run took about 35 s with two runs on the machine, and 37 to 62 s
+(median 49 s) in the CI run of commit dadd6fd with every core busy, on an earlier machine. On this
+machine the CI run of commit fb974ff took 127 to 163 s a run. A fourth attempt runs only the phases
+that a row at the corner reads: at tt and fast_hot only trim_range runs, so the bench starts its
+pre-trim bisection from reset and stops after the full-code one, skipping the controller's search
+and the trimmed bisection (27 cycles in place of 83). In the CI run of commit 1c0d666 such a run
+took 25 to 34 s, and a slow_cold run, which keeps every phase, 68 to 89 s. The row stays open in
+signoff/pending for the slow_cold runs.
 
 ## Whole-circuit run cost
 
@@ -325,7 +330,16 @@ ngspice started by hand in copies of the folders:
 
 The cost is the number of time points that a 10 uV threshold search needs at trtol 1, over the 60
 mismatch runs that trim_range asks for at three corners, on a machine slower than the earlier one.
-The ci_cost row stays open with these three attempts. The CI runs of commits 2eead0b and
+The ci_cost row stays open with these three attempts.
+
+A fourth attempt, in this release, cut the work rather than its speed. The trim bench runs only
+the phases that a row at its corner reads (about a third of a run at tt and fast_hot), and
+`make test` runs the whole circuit's configuration beside the four small ones, which share two
+cores. The release also added work: a decision bench that bisects the full codes' thresholds (about
+5 minutes a corner), the first-strobe bench, a 100 us reset and the model's whole parameter set in
+the adc bench, and two more faults. The CI run of commit 1c0d666 took 2252 s and 198 CPU-minutes
+alone on 8 cores (trim runs 45 CPU-minutes), inside the 75 minutes allowed but still over the aims
+of 30 minutes and 150 CPU-minutes. The CI runs of commits 2eead0b and
 fb974ff, each alone on the machine, took 3449 s and 323 CPU-minutes, and 3266 s and 301
 CPU-minutes, with trim runs of 131 to 185 s and 127 to 163 s.
 
@@ -364,7 +378,7 @@ its 16 units lost that coupling. Fix: a top-plate strap with no units under it i
 column 31, and the right ring column moves out by one pitch. With it the largest error is 0.047
 LSB at tt (a5), and 0.040 to 0.056 LSB over the three corners.
 
-## Sampling time constant over its limit at the slow_hot crossing with the drawn CDAC
+## Sampling time constant over its limit at the slow_hot crossing with the drawn CDAC and switch
 
 With the drawn array in place of the schematic, the switches bench at the crossing slow_hot (slow
 process, 1.62 V, 85 C) gave a sampler_time_constant of 0.466 ns against 0.45 ns. The schematic,
@@ -374,9 +388,11 @@ of crossing.toml in build/ that gives cdac its layout. The switch resistance is 
 (49.8 ohm at 1.5 V), so the rise is the array's wiring, about 1.4 fF a unit of coupling to the
 top plate and 99 fF from the top plate to vss and the substrate, 7% more than the devices alone at
 tt. At the three signoff corners the extracted array stays within the limit (0.219 ns at fast_hot,
-0.272 ns at tt, 0.348 ns at slow_cold). Not fixed: signoff/crossing.toml still simulates the
-schematic array, and the sampling switch has to be scaled to the drawn array's capacitance before
-that configuration takes the layout.
+0.272 ns at tt, 0.348 ns at slow_cold). With the drawn switch as well, `make crossings` gave
+0.479 ns there. Msw and its dummy went from 32 um to 36 um and Min from 8 um to 9 um, the boost
+capacitors unchanged because the extra gate load is under 1% of them. The same crossing then gave
+0.422 ns (`make crossings` on commit 0258a9f, and `signoff run signoff/crossing.toml`, which now
+simulates the drawn array too).
 
 ## Sampling switches tracking through reset
 
