@@ -162,8 +162,8 @@ On the extracted comparator a run took about 35 s with two runs on the machine, 
 machine the CI run of commit fb974ff took 127 to 163 s a run. A fourth attempt runs only the phases
 that a row at the corner reads: at tt and fast_hot only trim_range runs, so the bench starts its
 pre-trim bisection from reset and stops after the full-code one, skipping the controller's search
-and the trimmed bisection (27 cycles in place of 83). In the CI run of commit 1c0d666 such a run
-took 25 to 34 s, and a slow_cold run, which keeps every phase, 68 to 89 s. The row stays open in
+and the trimmed bisection (27 cycles in place of 83). In the CI run of commit 457c105 such a run
+took 24 to 42 s, and a slow_cold run, which keeps every phase, 69 to 94 s. The row stays open in
 signoff/pending for the slow_cold runs.
 
 ## Whole-circuit run cost
@@ -337,9 +337,9 @@ the phases that a row at its corner reads (about a third of a run at tt and fast
 `make test` runs the whole circuit's configuration beside the four small ones, which share two
 cores. The release also added work: a decision bench that bisects the full codes' thresholds (about
 5 minutes a corner), the first-strobe bench, a 100 us reset and the model's whole parameter set in
-the adc bench, and two more faults. The CI run of commit 1c0d666 took 2252 s and 198 CPU-minutes
-alone on 8 cores (trim runs 45 CPU-minutes), inside the 75 minutes allowed but still over the aims
-of 30 minutes and 150 CPU-minutes. The CI runs of commits 2eead0b and
+the adc bench, and two more faults. The CI runs of commits 1c0d666 and 457c105 took 2252 s and 198
+CPU-minutes, and 2328 s and 210 CPU-minutes, alone on 8 cores (trim runs 45 and 49 CPU-minutes),
+inside the 75 minutes allowed but still over the aims of 30 minutes and 150 CPU-minutes. The CI runs of commits 2eead0b and
 fb974ff, each alone on the machine, took 3449 s and 323 CPU-minutes, and 3266 s and 301
 CPU-minutes, with trim runs of 131 to 185 s and 127 to 163 s.
 
