@@ -132,7 +132,8 @@ every other block on its schematic.
      - A decap of ten times the array recovers more slowly through the bench's 20 ohm: with 80 pF
        the plate difference is 0.14 LSB off 5 ns after the bit-8 step.
      - Serious
-     - vref_decap stays at 30 pF.
+     - vref_decap stays at 30 pF; after DR22 doubled the row's figure it went to 21 pF, on the
+       same reasoning.
      - vref bench, row vref_share at 0.02 LSB at every corner (runs now).
    * - DR13
      - The release of rst_n is not synchronised, so a release near a clock edge can start part of

@@ -49,7 +49,7 @@ The weight error of a group is |C_group / C_array x 512 - units|, where C_group 
 | slow_cold | 0.040 | a5 | 18.22 | 9.33 | 99.1 | 1.06% |
 | fast_hot | 0.056 | a5 | 13.04 | 6.67 | 99.1 | 1.49% |
 
-The limit is 0.25 LSB at every corner. a5 and b5 are the worst. A quarter of their units sit in the top and bottom rows, against an eighth for the whole-column groups, which is the likely cause. Every unit carries about 1.4 fF of wiring coupling to its own line beside the 14.4 fF of the device, which scales every weight alike.
+The row's limit is 0.25 LSB at every corner, and the array also meets the 0.1 LSB that the plan set for it. a5 and b5 are the worst. A quarter of their units sit in the top and bottom rows, against an eighth for the whole-column groups, which is the likely cause. Every unit carries about 1.4 fF of wiring coupling to its own line beside the 14.4 fF of the device, which scales every weight alike.
 
 Extraction (`signoff extract signoff/cdac.toml cdac`) takes 1.4 s. The vref bench of signoff/flensar.toml was run on the extracted array (`signoff sim signoff/flensar.toml vref --corner C -j 2`) and with `--schematic`, whose array now has no wiring. Each run took about 18 s.
 
@@ -63,7 +63,7 @@ The limit is 0.02 LSB. The drawn array is larger than the schematic's by its wir
 
 ## In the whole circuit
 
-signoff/flensar.toml gives cdac its layout, so every bench that instantiates cdac simulates the extracted array (one instance a unit). Single benches were run on it with the comparator extracted and every other block from its schematic.
+signoff/flensar.toml gives cdac its layout, so every bench that instantiates cdac simulates the extracted array (one instance a unit). The single benches below were run on commit f1c96ec, with the comparator extracted, the bootstrap switch still on its schematic and the 30 pF vref decap of that time. The release's own figures, with the drawn switch and the 21 pF decap, are those of the CI run of commit 457c105 in README.md (vref_share 0.0068 LSB and driver_delay 2.247 ns at slow_cold, for example).
 
 | Row | Corner | Extracted array | Limit | Run |
 |---|---|---|---|---|
@@ -80,4 +80,4 @@ signoff/flensar.toml gives cdac its layout, so every bench that instantiates cda
 
 The model bench measured a side of 9.43 pF at slow_cold. The driver delay at slow_cold has 58 ps left, against 117 ps in the CI run of commit fb974ff on the schematic array with wire estimates (2.183 ns). The bit-8 line now carries about 160 fF of its own wiring, where the estimate was 35 fF.
 
-signoff/crossing.toml still simulates the schematic array. At its slow_hot crossing the drawn array puts the sampling time constant at 0.466 ns, over the 0.45 ns limit (see doc/failures.md), so the sampling switch must grow with the drawn array before that configuration takes the layout.
+At the slow_hot crossing the drawn array first put the sampling time constant at 0.466 ns, over the 0.45 ns limit. The sampling switch then grew from 32 um to 36 um, and signoff/crossing.toml now simulates the drawn array too, at 0.422 ns (doc/failures.md).
