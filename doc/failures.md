@@ -657,3 +657,24 @@ of extracted wiring, and `signoff run signoff/crossing.toml` passed at 0.4353 ns
 bench (by hand at fast_hot, with vin_other at 0.3 V) gave a boost of 1.694 V at the start and
 0.847 V after 100 us, against 1.682 V and 0.847 V on the first cut, and the vref bench at tt
 (sar_adc_core with the new port) met vref_share with 0.0021 LSB.
+
+## Decision bench's first full-code run timed strobes at the threshold
+
+The first run of the decision bench at the full trim codes (`signoff sim signoff/flensar.toml
+decision --corner slow_cold`) gave 4.35 ns on the first + strobe of the positive code and six wrong
+decisions on the negative one. The threshold bisection left sig at its first level, +input_mv, so
+it found the offset source's value at which off plus 2.3 mV was the threshold, and the timed
+strobes then sat at zero and at -4.6 mV about it. The deck now adds input_mv back to the bisected
+value, and the same run gave 2.02 and 2.03 ns for the two full codes with no wrong decision. The
+bisection also reads the latch nodes 7.8 ns after the strobe rises, not 4 ns, because a full code
+near its threshold decides slowly at slow_cold.
+
+## Benches broken where the blocks met
+
+When the repairs were joined on main, the adc bench at fast_hot stopped twice before its figures:
+the model parameters called the trim deck without the cycle count that the range-only trim bench
+had added, and the model bench's one-copy decision deck was read by the two-copy decision measure,
+which asks for latch nodes that the deck did not save. The trim deck now takes its cycle count from
+every caller, the model's deck saves lp and ln, and measure/decision.py times it with the same
+strobe timing, first strobe left out as before (tests/test_decision.py). The next adc run at
+fast_hot met every row.
