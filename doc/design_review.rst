@@ -216,7 +216,10 @@ every other block on its schematic.
        planted fault reset_tracks; adc bench, which holds rst_n low for 100 us with the clock
        stopped and +90% of full scale on the input, row trim_common_mode at most 20 mV at every
        corner (runs now), 4.4 to 12.1 mV. The drawn switch held in track for 100 us at fast_hot
-       keeps 0.85 V of boost, as the old one did (doc/failures.md).
+       keeps 0.85 V of boost, as the old one did (doc/failures.md). That is still enough to track
+       +90% of full scale: a copy with the old reset value (tests/faults/reset_tracks.patch) gave
+       12.0 mV at fast_hot against 12.05 mV, so trim_common_mode does not show the fault within
+       100 us, and the controller's reset rows are what catch it.
    * - DR21
      - model_agreement compared a model without the sampler's gain, delay and distortion, with its
        offset nudged to the trim bench's code, not to the code that the adc run's own trim found.
@@ -264,7 +267,8 @@ every other block on its schematic.
      - benches/first_strobe.sp bisects the threshold of the third strobe in a row and of the first
        strobe after two cycles without strobes, side by side, through clock_gen.
      - first_strobe bench, row first_strobe_shift at most 0.2 mV at every corner (runs now),
-       0.020 to 0.029 mV.
+       0.020 to 0.029 mV. A copy of the deck with 0.3 mV added to the idle search's input alone
+       gave 0.273 mV at tt, which the row misses.
    * - DR26
      - Nothing checked how far the top plates swing outside the rails when the DAC returns to its
        sampling state and the switch turns on.

@@ -678,3 +678,14 @@ which asks for latch nodes that the deck did not save. The trim deck now takes i
 every caller, the model's deck saves lp and ln, and measure/decision.py times it with the same
 strobe timing, first strobe left out as before (tests/test_decision.py). The next adc run at
 fast_hot met every row.
+
+## Long-reset row blind to the fault it was made for
+
+trim_common_mode was added to show that the sampling switches no longer track through a long
+reset. A copy with the old reset value (tests/faults/reset_tracks.patch, flow rebuilt) gave
+11.99 mV at fast_hot against 12.05 mV on the fixed controller (`signoff sim signoff/flensar.toml
+adc --corner fast_hot`). After 100 us in track the switch still keeps about 0.85 V of boost, which
+tracks +90% of full scale, so the plates reach the trim in the same state either way. The row
+stays as a check on the start-up's common mode; the controller's reset rows (reset_values,
+reset_holds_switches) are what catch the fault, and a reset long enough for the boost to run out
+was not simulated.
