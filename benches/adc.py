@@ -14,7 +14,7 @@ from benches.runner import (FIRST_EDGE, LOOSE_CHARGE, RESET_RELEASE, ROOT, TRAPE
 from measure.adc import (driver_delay, first_captures, first_strobe, plate_common_mode, plate_difference,
                          plate_extremes, rail_excursion, step_gain)
 from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
-from measure.power import average_power, conversion_window
+from measure.power import block_power, conversion_window
 from measure.waveform import CLOCK_PERIOD, crossings, guarded, load_wrdata, print_figures
 
 TRIM_CYCLES = 40
@@ -44,6 +44,20 @@ OUTPUTS = (["sample_en", "cmp_en", "short_en"] + [f"dac_hi{bit}" for bit in rang
            + ["trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0", "trim_half"]
            + [f"dout{bit}" for bit in range(9, -1, -1)] + ["dvalid", "ready"])
 CORE_INPUTS = OUTPUTS[:27]
+
+# ANALOG POWER BY BLOCK
+# The core's analog supply pins, one a block, each fed by its own source v<pin>; with the
+# reference (vvref, through the 20 ohm) they make up analog_power_uw.
+ANALOG_SUPPLIES = {
+    "vdd_sw": "sampling",         # bootstrap switches and the short switch
+    "vdd_cmp": "comparator",      # comparator with its trim array
+    "vdd_clk": "clock_gen",
+    "vdd_dac": "dac_buffers",     # buffers that drive the DAC drivers' gates
+}
+ANALOG_PINS = list(ANALOG_SUPPLIES)
+REFERENCE_BLOCK = "reference"     # DAC drivers and decap, from vvref
+BLOCKS = [*ANALOG_SUPPLIES.values(), REFERENCE_BLOCK]
+SUPPLY_CURRENTS = [f"i{pin}" for pin in ANALOG_PINS]
 DRIVER_NODES = ["xcore.xdp.a8", "xcore.xdp.b8", "xcore.xdn.a8", "xcore.xdn.b8"]
 
 
@@ -69,6 +83,19 @@ def held_full_scale():
     return float(value) if value else None
 
 
+def supply_lines():
+    """One source an analog block at {vdd}, the reference through the bench's 20 ohm, and vvddd
+    for the standard cells, which stay out of the analog figures."""
+    return [
+        "* Each analog block has its own source, so that its power reads from that source's",
+        "* current; vvref feeds the DAC drivers and the decap. The standard cells run from vvddd.",
+        *[f"v{pin} {pin} 0 {{vdd}}" for pin in ANALOG_PINS],
+        "vvddd vddd 0 {vdd}",
+        "vvref vref_src 0 {vref}",
+        "rvref vref_src vref 20",
+    ]
+
+
 def common_lines(vdd, vcm, vref, title, delay=0.0):
     core_pins = " ".join(CORE_INPUTS)
     extra = top_plate_extra()
@@ -78,11 +105,7 @@ def common_lines(vdd, vcm, vref, title, delay=0.0):
         f'.include "{ROOT / "spice" / "sar_adc_core.spice"}"',
         "",
         "* SUPPLIES",
-        "* vvdd and vvref feed the analog blocks alone; the standard cells run from vvddd.",
-        "vvdd vdd 0 {vdd}",
-        "vvddd vddd 0 {vdd}",
-        "vvref vref_src 0 {vref}",
-        "rvref vref_src vref 20",
+        *supply_lines(),
         "",
         "* CLOCK",
         *clock_lines(delay),
@@ -92,7 +115,7 @@ def common_lines(vdd, vcm, vref, title, delay=0.0):
         "rinn vinn_src vinn 50",
         "",
         "* CORE",
-        f"xcore vinp vinn vref clk {core_pins} cmp vdd vddd 0 sar_adc_core",
+        f"xcore vinp vinn vref clk {core_pins} cmp {' '.join(ANALOG_PINS)} vddd 0 sar_adc_core",
         *([f"ctop_extra xcore.top_p 0 {extra:.6g}"] if extra else []),
     ]
 
@@ -169,7 +192,7 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
              *[f"v(dout{bit})" for bit in range(9, -1, -1)],
              "v(xcore.top_p)", "v(xcore.top_n)", "v(trim_sign)", "v(trim_mag3)", "v(trim_mag2)",
              "v(trim_mag1)", "v(trim_mag0)", *[f"v({node})" for node in DRIVER_NODES],
-             "i(vvdd)", "i(vvref)", "v(vref_src)"]
+             *[f"i(v{pin})" for pin in ANALOG_PINS], "i(vvref)", "v(vref_src)"]
     lines += [
         LOOSE_CHARGE,
         "",
@@ -195,7 +218,14 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
 
 CONVERSION_NAMES = (["clk", "dvalid", "cmp_en", "ready", "sample_en"] + [f"dout{bit}" for bit in range(9, -1, -1)]
                     + ["top_p", "top_n", "trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
-                    + DRIVER_NODES + ["ivdd", "ivref", "vref_src"])
+                    + DRIVER_NODES + SUPPLY_CURRENTS + ["ivref", "vref_src"])
+
+
+def block_sources(waves, vdd):
+    """Each block's sources as (current, voltage) pairs, for measure.power.block_power."""
+    sources = {block: [(waves[f"i{pin}"], vdd)] for pin, block in ANALOG_SUPPLIES.items()}
+    sources[REFERENCE_BLOCK] = [(waves["ivref"], waves["vref_src"])]
+    return sources
 
 
 def model_trim_code(folder):
@@ -249,8 +279,8 @@ def main():
 
     rises, _ = dvalid_pulses(time, waves["dvalid"], vdd)
     start, end = conversion_window(rises, CLOCK_PERIOD)
-    power = (average_power(time, waves["ivdd"], vdd, start, end)
-             + average_power(time, waves["ivref"], waves["vref_src"], start, end))
+    blocks = block_power(time, block_sources(waves, vdd), start, end)
+    power = sum(blocks.values())
 
     captures = first_captures(time, waves["clk"], waves["cmp_en"], waves["ready"], vdd)
     delay = driver_delay(time, waves["clk"], [waves[node] for node in DRIVER_NODES], captures,
@@ -272,6 +302,7 @@ def main():
         "dc_error_lsb": error,
         "model_code_difference_lsb": difference,
         "analog_power_uw": power * 1e6,
+        **{f"power_{block}_uw": blocks[block] * 1e6 for block in BLOCKS},
         "trim_plate_difference_lsb": plate,
         "trim_common_mode_mv": abs(common_mode) * 1e3,
         "trim_common_mode_signed_mv": common_mode * 1e3,

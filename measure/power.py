@@ -56,3 +56,22 @@ def conversion_window(dvalid_rises, period):
     if np.any(np.abs(spacing - spacing[0]) > 0.1 * period) or spacing[0] < period:
         raise MeasureError("dvalid edges are not evenly spaced by whole conversions")
     return float(rises[0] + period / 2), float(rises[-1] + period / 2)
+
+
+def block_power(time, sources, start, stop):
+    """Mean power of each block between start and stop, from its own sources.
+
+    sources maps a block's name to a list of (current, voltage) pairs, one for
+    each source that feeds only that block, as average_power takes them. The
+    blocks' powers add up to the power of all the sources together, because the
+    mean is linear in the current.
+    """
+    if not sources:
+        raise MeasureError("no blocks given")
+    powers = {}
+    for block, feeds in sources.items():
+        feeds = list(feeds)
+        if not feeds:
+            raise MeasureError(f"block {block} has no source")
+        powers[block] = sum(average_power(time, current, voltage, start, stop) for current, voltage in feeds)
+    return powers

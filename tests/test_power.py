@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.power import average_power, conversion_window
+from measure.power import average_power, block_power, conversion_window
 from measure.waveform import MeasureError
 
 PERIOD = 200e-9
@@ -127,3 +127,35 @@ def test_conversion_window_takes_edges_in_any_order():
 def test_bad_conversion_edges_raise(rises, period):
     with pytest.raises(MeasureError):
         conversion_window(rises, period)
+
+
+# POWER BY BLOCK
+
+def test_blocks_add_up_to_the_whole():
+    time, current = pulse_train()
+    reference = 0.25 * current
+    sources = {"comparator": [(current, 1.8)], "reference": [(reference, np.full(time.shape, 1.2))],
+               "two_feeds": [(current, 1.8), (reference, 1.8)]}
+    powers = block_power(time, sources, PERIOD, 5 * PERIOD)
+    assert set(powers) == set(sources)
+    assert powers["comparator"] == pytest.approx(average_power(time, current, 1.8, PERIOD, 5 * PERIOD))
+    assert powers["reference"] == pytest.approx(0.25 * 1.2 / 1.8 * powers["comparator"])
+    assert powers["two_feeds"] == pytest.approx(1.25 * powers["comparator"])
+    whole = average_power(time, 2.25 * current, 1.8, PERIOD, 5 * PERIOD) + average_power(
+        time, reference, 1.2, PERIOD, 5 * PERIOD)
+    assert sum(powers.values()) == pytest.approx(whole)
+
+
+@pytest.mark.parametrize("sources", [{}, {"comparator": []}])
+def test_a_block_without_a_source_raises(sources):
+    time, _ = pulse_train()
+    with pytest.raises(MeasureError):
+        block_power(time, sources, PERIOD, 5 * PERIOD)
+
+
+def test_a_bad_block_source_raises():
+    time, current = pulse_train()
+    with pytest.raises(MeasureError):
+        block_power(time, {"comparator": [(current[:-1], 1.8)]}, PERIOD, 5 * PERIOD)
+    with pytest.raises(MeasureError):
+        block_power(time, {"comparator": [(current, 1.8)]}, PERIOD, 7 * PERIOD)
