@@ -33,11 +33,16 @@ cdac: spice/gen_cdac.py
 	cmp build/cdac.spice spice/cdac.spice
 
 # CONTROLLER FOR D_COSIM
-cosim: build/cosim/sar_ctrl_cosim build/cosim/trim_sequencer build/cosim/trim_range_sequencer
+cosim: build/cosim/sar_ctrl_cosim build/cosim/sar_ctrl_pair_cosim build/cosim/trim_sequencer build/cosim/trim_range_sequencer
 
 build/cosim/sar_ctrl_cosim: rtl/sar_ctrl_cosim.sv $(CONTROL)
 	@mkdir -p build/cosim
 	$(IVERILOG) -g2012 -o $@ -s sar_ctrl_cosim $^
+
+# Both controllers of the I/Q pair in one simulation (the shell says why).
+build/cosim/sar_ctrl_pair_cosim: rtl/sar_ctrl_pair_cosim.sv $(CONTROL)
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -o $@ -s sar_ctrl_pair_cosim $^
 
 build/cosim/trim_sequencer: benches/trim_sequencer.sv $(CONTROL)
 	@mkdir -p build/cosim
