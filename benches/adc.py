@@ -10,7 +10,7 @@ import numpy as np
 from benches.flow import routed_output_delay_ns
 from benches.parameters import block_parameters, compile_model, run_model, settled_offset
 from benches.runner import (FIRST_EDGE, LOOSE_CHARGE, RESET_RELEASE, ROOT, TRAPEZOIDAL, BenchError, clock_lines,
-                            cosim_lines, header_lines, link_cosim, reset_line, run_folder, run_ngspice, setting)
+                            cosim_instance, cosim_lines, header_lines, link_cosim, reset_line, run_folder, run_ngspice, setting)
 from measure.adc import (driver_delay, first_captures, first_strobe, plate_common_mode, plate_difference,
                          plate_extremes, rail_excursion, step_gain)
 from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
@@ -180,7 +180,7 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
         "",
         "* CONTROLLER",
         *cosim_lines(vdd, "controller", cosim, output_delay),
-        f"actrl [clk_d rst_d cmp_d] [{digital}] controller",
+        *cosim_instance("actrl", "controller", digital),
         f"about [{digital}] [{analog}] bridge_out",
         "",
         ".control",

@@ -97,6 +97,31 @@ def cosim_lines(vdd, model, compiled, delay=0.4e-9):
     ]
 
 
+# The controller's mode inputs, in the order of sar_ctrl_cosim's in_vec after clk, rst_n and cmp.
+MODE_INPUTS = ("pd", "trim_req", "trim_load", "trim_in4", "trim_in3", "trim_in2", "trim_in1", "trim_in0")
+
+
+def cosim_instance(name, model, outputs, modes=None):
+    """Lines of a d_cosim instance of a compiled controller, fed clk_d, rst_d and cmp_d from cosim_lines.
+
+    modes maps a mode input of MODE_INPUTS to the analog node that drives it, through the
+    same bridge as clk; every mode input left out is tied low (the bridge reads ground). A
+    shell without mode inputs, such as the trim bench's sequencer, takes modes=None.
+    outputs is the instance's digital output nodes, MSB first, as one string.
+    """
+    if modes is None:
+        return [f"{name} [clk_d rst_d cmp_d] [{outputs}] {model}"]
+    unknown = sorted(set(modes) - set(MODE_INPUTS))
+    if unknown:
+        raise BenchError(f"{', '.join(unknown)} is not a mode input of the controller")
+    analog = " ".join(modes.get(mode, "0") for mode in MODE_INPUTS)
+    digital = " ".join(f"{name}_{mode}_d" for mode in MODE_INPUTS)
+    return [
+        f"{name}_modes [{analog}] [{digital}] bridge_in",
+        f"{name} [clk_d rst_d cmp_d {digital}] [{outputs}] {model}",
+    ]
+
+
 # Trapezoidal integration takes a long clocked run a third faster than gear and
 # moves no comparator threshold by more than 1 uV. A looser charge tolerance
 # takes the whole-circuit run four times faster with the same codes, driver

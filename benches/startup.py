@@ -80,7 +80,7 @@ def deck(vdd, held, cosim):
         "",
         "* CONTROLLER AND BISECTION SEQUENCER",
         *cosim_lines(vdd, "sequencer", cosim),
-        f"aseq [clk_d rst_d cmp_d] [{digital} {code_digital}] sequencer",
+        *cosim_instance("aseq", "sequencer", f"{digital} {code_digital}"),
         f"aout [{digital}] [{' '.join(SEQUENCER_LINES)}] bridge_out",
         f"acode [{code_digital}] [{' '.join(CODE_LINES)}] bridge_out",
         "",

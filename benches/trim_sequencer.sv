@@ -28,6 +28,8 @@ module trim_sequencer #(
 
   sar_ctrl controller (
     .clk(clk), .rst_n(rst_n), .cmp(cmp),
+    // No mode is used here: the start-up search alone.
+    .pd(1'b0), .trim_req(1'b0), .trim_load(1'b0), .trim_in(5'd0),
     .sample_en(ctrl_sample_en), .cmp_en(ctrl_cmp_en), .short_en(ctrl_short_en),
     .dac_hi(ctrl_dac_hi), .dac_lo(ctrl_dac_lo),
     .trim_sign(ctrl_trim_sign), .trim_mag(ctrl_trim_mag), .trim_half(ctrl_trim_half),

@@ -8,6 +8,10 @@ module flensar_adc_model (
     input  real        vref,
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
+    input  logic       trim_req,
+    input  logic       trim_load,
+    input  logic [4:0] trim_in,
     output logic       sample_en,
     output logic       cmp_en,
     output logic       short_en,
@@ -134,7 +138,7 @@ module flensar_adc_model (
     );
 
     sar_ctrl controller (
-        .clk, .rst_n, .cmp, .sample_en, .cmp_en, .short_en, .dac_hi, .dac_lo,
+        .clk, .rst_n, .cmp, .pd, .trim_req, .trim_load, .trim_in, .sample_en, .cmp_en, .short_en, .dac_hi, .dac_lo,
         .trim_sign, .trim_mag, .trim_half, .trim_code, .dout, .dvalid, .ready
     );
 

@@ -10,6 +10,8 @@ module flensar_tone_bench;
     real vinp, vinn, vref;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic pd = 1'b0, trim_req = 1'b0, trim_load = 1'b0;   // modes unused: start-up trim, then conversions
+    logic [4:0] trim_in = 5'd0;
     logic sample_en, cmp_en, short_en, trim_sign, trim_half, dvalid, ready, cmp;
     logic [8:0] dac_hi, dac_lo;
     logic [3:0] trim_mag;

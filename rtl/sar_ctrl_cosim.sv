@@ -8,10 +8,14 @@
 // output list is the same 39 nodes, MSB first, as for one vector.
 module sar_ctrl_cosim (
     // in_vec, MSB first as listed on the d_cosim instance
-    //   [2]      clk
-    //   [1]      rst_n
-    //   [0]      cmp
-    input  wire [2:0]  in_vec,
+    //   [10]     clk
+    //   [9]      rst_n
+    //   [8]      cmp
+    //   [7]      pd
+    //   [6]      trim_req
+    //   [5]      trim_load
+    //   [4:0]    trim_in4 ... trim_in0
+    input  wire [10:0] in_vec,
     // out_upper and out_lower, MSB first as listed on the d_cosim instance
     //   upper [6]      sample_en
     //   upper [5]      cmp_en
@@ -36,9 +40,13 @@ module sar_ctrl_cosim (
     assign out_lower = out_vec[31:0];
 
     sar_ctrl ctrl (
-        .clk       (in_vec[2]),
-        .rst_n     (in_vec[1]),
-        .cmp       (in_vec[0]),
+        .clk       (in_vec[10]),
+        .rst_n     (in_vec[9]),
+        .cmp       (in_vec[8]),
+        .pd        (in_vec[7]),
+        .trim_req  (in_vec[6]),
+        .trim_load (in_vec[5]),
+        .trim_in   (in_vec[4:0]),
         .sample_en (out_vec[38]),
         .cmp_en    (out_vec[37]),
         .short_en  (out_vec[36]),

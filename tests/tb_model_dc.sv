@@ -16,7 +16,8 @@ module tb_model_dc;
 
     flensar_adc_model model (
         .vinp, .vinn, .vref, .clk, .rst_n, .sample_en, .cmp_en, .short_en, .dac_hi, .dac_lo,
-        .trim_sign, .trim_mag, .trim_half, .trim_code, .dout, .dvalid, .ready, .cmp
+        .trim_sign, .trim_mag, .trim_half, .trim_code, .dout, .dvalid, .ready, .cmp,
+        .pd(1'b0), .trim_req(1'b0), .trim_load(1'b0), .trim_in(5'd0)   // no mode: start-up trim, then conversions
     );
 
     always #(PERIOD / 2.0) clk = !clk;

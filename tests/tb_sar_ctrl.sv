@@ -27,7 +27,8 @@ module tb_sar_ctrl;
 
     sar_ctrl dut (
         .clk, .rst_n, .cmp, .sample_en, .cmp_en, .short_en, .dac_hi, .dac_lo,
-        .trim_sign, .trim_mag, .trim_half, .trim_code, .dout, .dvalid, .ready
+        .trim_sign, .trim_mag, .trim_half, .trim_code, .dout, .dvalid, .ready,
+        .pd(1'b0), .trim_req(1'b0), .trim_load(1'b0), .trim_in(5'd0)   // no mode: start-up trim, then conversions
     );
 
     always #(PERIOD / 2.0) clk = !clk;
