@@ -1,4 +1,5 @@
-// Reset test of sar_ctrl: every output known and cleared once reset is asserted.
+// Reset test of sar_ctrl: every output known and cleared once reset is asserted,
+// whatever the mode inputs do while rst_n is low.
 
 `timescale 1ns/1ps
 
@@ -10,6 +11,8 @@ module tb_controller_reset;
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       cmp = 1'bx;
+    logic       pd = 1'bx, trim_req = 1'bx, trim_load = 1'bx;
+    logic [4:0] trim_in = 5'bx;
     logic       sample_en, cmp_en, short_en, trim_sign, trim_half, dvalid, ready;
     logic [8:0] dac_hi, dac_lo;
     logic [3:0] trim_mag;
@@ -17,7 +20,7 @@ module tb_controller_reset;
     logic [9:0] dout;
 
     sar_ctrl dut (
-        .clk, .rst_n, .cmp, .sample_en, .cmp_en, .short_en, .dac_hi, .dac_lo,
+        .clk, .rst_n, .cmp, .pd, .trim_req, .trim_load, .trim_in, .sample_en, .cmp_en, .short_en, .dac_hi, .dac_lo,
         .trim_sign, .trim_mag, .trim_half, .trim_code, .dout, .dvalid, .ready
     );
 
@@ -101,6 +104,19 @@ module tb_controller_reset;
             check_known("clocked check");
     end
 
+    // MODE INPUTS
+    // While rst_n is low they change between edges (each on its own random
+    // draw), then stay high, so a mode that acted in reset would move an output.
+    integer mode_seed = 29;
+
+    task automatic modes_high();
+        {pd, trim_req, trim_load, trim_in} = 8'hff;
+    endtask
+
+    task automatic modes_random();
+        {pd, trim_req, trim_load, trim_in} = 8'($random(mode_seed));
+    endtask
+
     // A long reset is held in part with the clock stopped, as the whole-circuit bench does.
     task automatic hold_reset(input string when);
         rst_n = 1'b0;
@@ -108,6 +124,16 @@ module tb_controller_reset;
         repeat (4) begin
             @(posedge clk);
             #0.5 check_reset_values({when, ", clock running"});
+        end
+        repeat (6) begin
+            @(negedge clk) modes_random();
+            @(posedge clk);
+            #0.5 check_reset_values({when, ", mode inputs moving"});
+        end
+        modes_high();
+        repeat (4) begin
+            @(posedge clk);
+            #0.5 check_reset_values({when, ", mode inputs high"});
         end
         clock_stopped = 1'b1;
         #(20 * PERIOD) check_reset_values({when, ", clock stopped"});
@@ -131,12 +157,14 @@ module tb_controller_reset;
     initial begin
         int count;
 
-        // from power-up, with rst_n and cmp unknown
+        // from power-up, with rst_n, cmp and the mode inputs unknown
         #(3.3 * PERIOD);
         checking = 1'b1;
         hold_reset("first reset");
 
-        // release between edges with cmp still unknown, then a trim and two conversions
+        // release between edges with cmp still unknown and the mode inputs low,
+        // then a trim and two conversions
+        {pd, trim_req, trim_load, trim_in} = 8'h00;
         #(0.4 * PERIOD) rst_n = 1'b1;
         run_after_release(42 + 2 * 12 + 5);
 
@@ -145,10 +173,24 @@ module tb_controller_reset;
         #(0.2 * PERIOD);
         hold_reset("reset during a conversion");
 
-        // a release a few ps before a rising edge
+        // a release a few ps before a rising edge, the mode inputs held high
+        // through it: a trim, a load and then power-down
         @(posedge clk);
         #(PERIOD - 0.003) rst_n = 1'b1;
         run_after_release(60);
+
+        // reset while powered down, then a release with a request and a load
+        // rising with it
+        cmp = 1'bx;
+        #(0.3 * PERIOD);
+        hold_reset("reset while powered down");
+        {pd, trim_req, trim_load, trim_in} = 8'h00;
+        @(posedge clk);
+        #(0.5 * PERIOD) begin
+            rst_n = 1'b1;
+            {trim_req, trim_load} = 2'b11;
+        end
+        run_after_release(42 + 12 + 4);
 
         // between edges, in the high half of the clock
         cmp = 1'bx;
