@@ -201,10 +201,10 @@ module sar_ctrl (
     end
 
     // SAMPLING SWITCHES
+    // Powered down, sample_en is low and the switches hold as they do in reset.
     // sample_en is cleared by rst_n itself, not by run_n, so the switches hold
     // and their boost capacitors recharge for as long as reset lasts. It rises
     // on the edge that ends the synchroniser, so cycles 0 and 1 are a fresh track.
-    // Powered down, the switches hold in the same way.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             sample_en <= 1'b0;
