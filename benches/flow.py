@@ -1,7 +1,8 @@
-"""Flow bench: timing, routing and size of the routed controller in build/flow."""
+"""Flow bench: timing, routing, size and power of the routed controller in build/flow."""
 
 import hashlib
 import os
+import pathlib
 import re
 import subprocess
 
@@ -15,6 +16,23 @@ SOURCES = ["rtl/sar_ctrl.sv", "flow/config.mk", "flow/constraint.sdc", "flow/pos
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING_SCRIPT = ROOT / "benches" / "flow_timing.tcl"
 SECTIONS = ["check_setup", "worst slack", "output ports", "output delays", "antennas", "size", "clock pin", "end"]
+
+# SWITCHING ACTIVITY
+# The controller bench's converting case on the routed netlist with the kit's cell models.
+# The models' flops switch 1 ps after the clock (UNIT_DELAY), so the bench, which reads the
+# lines 10 ps after each edge, sees them settled; the logic has no delay, so the VCD holds
+# one transition a net a cycle at most and no glitches.
+ACTIVITY_CASE = ROOT / "tests" / "cases" / "controller" / "activity.txt"
+ACTIVITY_SOURCES = ["tests/tb_controller.sv", "model/flensar_adc_model.sv", "model/flensar_comparator_model.sv"]
+CELL_MODELS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+CELL_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.001"]
+VCD_SCOPE = "tb_controller/model/controller"
+TYPICAL_LIB = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+POWER_SCRIPT = ROOT / "benches" / "flow_power.tcl"
+POWER_SECTIONS = ["annotation", "power", "end"]
+# The VCD holds every cell pin of the controller, so all of them are annotated from it;
+# a lower share means a scope or a netlist that the VCD does not match.
+LEAST_ANNOTATED_SHARE = 0.99
 
 
 # ROUTED RESULT
@@ -55,6 +73,7 @@ def routed_files():
     settings = flow_settings("RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES")
     files = {
         "odb": os.path.join(settings["RESULTS_DIR"], "6_final.odb"),
+        "netlist": os.path.join(settings["RESULTS_DIR"], "6_final.v"),
         "spef": os.path.join(settings["RESULTS_DIR"], "6_final.spef"),
         "route_log": os.path.join(settings["LOG_DIR"], "5_2_route.log"),
         "drc_report": os.path.join(settings["REPORTS_DIR"], "5_route_drc.rpt"),
@@ -85,7 +104,7 @@ def run_timing(folder, files):
 
 # REPORT PARSING
 
-def sections(text):
+def sections(text, expected=SECTIONS):
     """Split the session's report at its '== name' lines; every section must be there."""
     found, name = {}, None
     for line in text.splitlines():
@@ -95,7 +114,7 @@ def sections(text):
             found[name] = []
         elif name is not None:
             found[name].append(line)
-    missing = [name for name in SECTIONS if name not in found]
+    missing = [name for name in expected if name not in found]
     if missing:
         raise BenchError(f"the timing report has no section {', '.join(missing)}")
     return {name: "\n".join(lines) for name, lines in found.items()}
@@ -167,6 +186,105 @@ def check_constrained(text):
         raise BenchError(f"check_setup reports: {text.strip()[:400]}")
 
 
+def annotation_share(text):
+    """Share of the pins whose activity came from the VCD, from report_activity_annotation."""
+    annotated = re.findall(r"^Annotated (\d+) pin activities\.$", text, re.M)
+    counts = {}
+    for source, count in re.findall(r"^(\w+)\s+(\d+)$", text, re.M):
+        if source in counts:
+            raise BenchError(f"the annotation report counts '{source}' twice")
+        counts[source] = int(count)
+    if len(annotated) != 1 or "vcd" not in counts:
+        raise BenchError("the annotation report gives no count of pins annotated from the VCD")
+    if int(annotated[0]) != counts["vcd"]:
+        raise BenchError(f"read_vcd annotated {annotated[0]} pins, the report counts {counts['vcd']} from the VCD")
+    total = sum(counts.values())
+    return counts["vcd"] / total, counts["vcd"], total
+
+
+def check_annotated(share, annotated, total, least=LEAST_ANNOTATED_SHARE):
+    if share < least:
+        raise BenchError(f"only {annotated} of {total} pins ({100 * share:.1f}%) have their activity from the VCD, "
+                         f"under {100 * least:.0f}%")
+
+
+def power_totals(text):
+    """Internal, switching, leakage and total power in watts, from report_power's Total row."""
+    if not re.search(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total", text, re.M) or "(Watts)" not in text:
+        raise BenchError("the power report has no table in watts")
+    number = r"(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)"
+    found = re.findall(rf"^Total\s+{number}\s+{number}\s+{number}\s+{number}\s+100\.0%$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"expected one Total row in the power report, found {len(found)}")
+    internal, switching, leakage, total = (float(value) for value in found[0])
+    if abs(internal + switching + leakage - total) > 1e-3 * abs(total) or total <= 0:
+        raise BenchError(f"the power report's parts do not add up to its total {total:g} W")
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
+
+
+def routed_activity(folder, netlist, case=ACTIVITY_CASE):
+    """Run the converting case on the routed netlist and dump the controller's VCD in the run folder."""
+    models = pathlib.Path(os.path.expandvars(CELL_MODELS))
+    cells = [models / "primitives.v", models / "sky130_fd_sc_hd.v"]
+    for path in [*cells, pathlib.Path(netlist), case]:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    binary = folder / "tb_controller_routed"
+    done = subprocess.run(["iverilog", "-g2012", *CELL_DEFINES, "-o", str(binary), "-s", "tb_controller",
+                           *[str(ROOT / name) for name in ACTIVITY_SOURCES], str(netlist), *map(str, cells)],
+                          capture_output=True, text=True, timeout=300)
+    (folder / "tb_controller_routed.compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not binary.is_file():
+        raise BenchError(f"iverilog failed on the routed netlist; see {folder / 'tb_controller_routed.compile.log'}")
+    vcd = folder / "activity.vcd"
+    if vcd.exists():
+        vcd.unlink()
+    done = subprocess.run(["vvp", "-n", str(binary), f"+cases={case}", f"+vcd={vcd}"], cwd=folder,
+                          capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    (folder / "activity.log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"vvp exited with {done.returncode} on the routed netlist; see {folder / 'activity.log'}")
+    return vcd, activity_run(text, vcd)
+
+
+def activity_run(log_text, vcd):
+    """Conversions that the run checked; the routed netlist must pass the case, and the VCD must hold the scope."""
+    failures = re.findall(r"^failures = (\d+)$", log_text, re.M)
+    monitored = re.findall(r"^monitored_conversions = (\d+)$", log_text, re.M)
+    if len(failures) != 1 or len(monitored) != 1:
+        raise BenchError("the activity run printed no single failure count and conversion count")
+    if int(failures[0]) != 0:
+        raise BenchError(f"the routed netlist failed {failures[0]} checks of the activity case")
+    if int(monitored[0]) == 0:
+        raise BenchError("the activity run checked no conversion")
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise BenchError(f"the activity run wrote no VCD at {vcd}")
+    with open(vcd) as dump:
+        header = dump.read(1 << 16)
+    if "$scope module controller $end" not in header:
+        raise BenchError(f"{vcd} holds no scope of the controller instance")
+    return int(monitored[0])
+
+
+def run_power(folder, files, vcd):
+    """One OpenROAD session that reads the VCD onto the routed design; returns its report."""
+    environment = dict(os.environ, FLOW_ODB=files["odb"], FLOW_SPEF=files["spef"],
+                       FLOW_TYPICAL_LIB=os.path.expandvars(TYPICAL_LIB), FLOW_SDC=str(SDC),
+                       FLOW_VCD=str(vcd), FLOW_VCD_SCOPE=VCD_SCOPE)
+    if not os.path.isfile(environment["FLOW_TYPICAL_LIB"]):
+        raise BenchError(f"{environment['FLOW_TYPICAL_LIB']} is missing")
+    done = subprocess.run(["openroad", "-no_splash", "-no_init", "-exit", str(POWER_SCRIPT)], cwd=folder,
+                          env=environment, capture_output=True, text=True, timeout=600)
+    text = done.stdout + done.stderr
+    (folder / "flow_power.log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"openroad exited with {done.returncode}; see {folder / 'flow_power.log'}")
+    if re.search(r"^\[ERROR|^Error", text, re.M):
+        raise BenchError(f"openroad reported an error; see {folder / 'flow_power.log'}")
+    return text
+
+
 # FIGURES
 
 def measure(folder):
@@ -189,13 +307,36 @@ def measure(folder):
     }
 
 
+def measure_power(folder):
+    """Power of the routed controller at the typical library from a converting run's activity."""
+    files = routed_files()
+    vcd, conversions = routed_activity(folder, files["netlist"])
+    report = sections(run_power(folder, files, vcd), POWER_SECTIONS)
+    share, annotated, total = annotation_share(report["annotation"])
+    check_annotated(share, annotated, total)
+    power = power_totals(report["power"])
+    print(f"activity: {ACTIVITY_CASE.relative_to(ROOT)} in tb_controller on the routed netlist "
+          f"({conversions} conversions checked), VCD of {VCD_SCOPE}, {annotated} of {total} pins annotated; "
+          f"power at {pathlib.Path(TYPICAL_LIB).name} and the SDC's clock")
+    return {
+        "controller_power_uw": power["total"] * 1e6,
+        "controller_internal_uw": power["internal"] * 1e6,
+        "controller_switching_uw": power["switching"] * 1e6,
+        "controller_leakage_nw": power["leakage"] * 1e9,
+        "activity_annotated_pct": 100 * share,
+    }
+
+
 def routed_output_delay_ns(folder):
     """Worst clock-pin-to-output delay of the routed controller at the slow corner, for the adc bench."""
     return measure(folder)["worst_output_delay_ns"]
 
 
 def main():
-    print_figures(measure(run_folder()))
+    folder = run_folder()
+    figures = measure(folder)
+    figures.update(measure_power(folder))
+    print_figures(figures)
 
 
 if __name__ == "__main__":

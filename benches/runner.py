@@ -101,15 +101,18 @@ def cosim_lines(vdd, model, compiled, delay=0.4e-9):
 MODE_INPUTS = ("pd", "trim_req", "trim_load", "trim_in4", "trim_in3", "trim_in2", "trim_in1", "trim_in0")
 
 
-def cosim_instance(name, model, outputs, modes=None):
+def cosim_instance(name, model, outputs, modes=None, mode_inputs=True):
     """Lines of a d_cosim instance of a compiled controller, fed clk_d, rst_d and cmp_d from cosim_lines.
 
     modes maps a mode input of MODE_INPUTS to the analog node that drives it, through the
-    same bridge as clk; every mode input left out is tied low (the bridge reads ground). A
-    shell without mode inputs, such as the trim bench's sequencer, takes modes=None.
-    outputs is the instance's digital output nodes, MSB first, as one string.
+    same bridge as clk; every mode input left out is tied low (the bridge reads ground).
+    outputs is the instance's digital output nodes, MSB first, as one string. A shell with
+    no mode inputs, such as the trim bench's sequencer, takes mode_inputs=False.
     """
-    if modes is None:
+    modes = modes or {}
+    if not mode_inputs:
+        if modes:
+            raise BenchError(f"{name} has no mode inputs to drive")
         return [f"{name} [clk_d rst_d cmp_d] [{outputs}] {model}"]
     unknown = sorted(set(modes) - set(MODE_INPUTS))
     if unknown:

@@ -80,7 +80,7 @@ def deck(vdd, held, cosim):
         "",
         "* CONTROLLER AND BISECTION SEQUENCER",
         *cosim_lines(vdd, "sequencer", cosim),
-        *cosim_instance("aseq", "sequencer", f"{digital} {code_digital}"),
+        *cosim_instance("aseq", "sequencer", f"{digital} {code_digital}", mode_inputs=False),
         f"aout [{digital}] [{' '.join(SEQUENCER_LINES)}] bridge_out",
         f"acode [{code_digital}] [{' '.join(CODE_LINES)}] bridge_out",
         "",

@@ -19,7 +19,7 @@ set_input_transition -min 0.10 [get_ports clk]
 # DRIVERS AND LOADS
 # Loads are the input capacitance of the core's kit buffers and inverters at the
 # slow corner, plus 5 fF of wire.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp rst_n pd trim_req trim_load trim_in[*]}]
 set_load 0.028 [get_ports {dac_hi[8] dac_hi[7] dac_lo[8] dac_lo[7]}]
 set_load 0.016 [get_ports {dac_hi[6] dac_hi[5] dac_hi[4] dac_hi[3] dac_hi[2] dac_hi[1]}]
 set_load 0.016 [get_ports {dac_lo[6] dac_lo[5] dac_lo[4] dac_lo[3] dac_lo[2] dac_lo[1]}]
@@ -48,3 +48,13 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency 16.667 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# MODE INPUTS
+# pd, trim_req, trim_load and trim_in change at any time and each enters the
+# first flop of a two-flop synchroniser, so like rst_n they have no hold relation
+# to clk. A one-period bound, as on rst_n, keeps the path from each pin to its
+# first flop within a clock period.
+set mode_inputs [get_ports {pd trim_req trim_load trim_in[*]}]
+set_input_delay -clock clk 0.0 $mode_inputs
+set_max_delay -ignore_clock_latency 16.667 -from $mode_inputs
+set_false_path -hold -from $mode_inputs

@@ -154,3 +154,117 @@ def test_stamp_of_other_sources_is_refused(tmp_path):
 def test_missing_stamp_is_refused(tmp_path):
     with pytest.raises(BenchError, match="make flow"):
         flow.check_stamp(tmp_path / "sources.sha256", tmp_path)
+
+
+# POWER FROM SWITCHING ACTIVITY
+
+POWER_REPORT = """\
+OpenROAD 26Q2
+== annotation
+Annotated 1379 pin activities.
+vcd          1379
+unannotated     0
+== power
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           1.269180e-04 6.944724e-06 5.933480e-10 1.338634e-04  48.2%
+Combinational        2.195552e-05 4.046741e-05 7.798572e-10 6.242371e-05  22.5%
+Clock                4.394655e-05 3.768654e-05 5.411715e-11 8.163315e-05  29.4%
+Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                1.928201e-04 8.509865e-05 1.427323e-09 2.779202e-04 100.0%
+                            69.4%        30.6%         0.0%
+== end
+"""
+
+
+def test_power_report_figures():
+    report = flow.sections(POWER_REPORT, flow.POWER_SECTIONS)
+    power = flow.power_totals(report["power"])
+    assert power["total"] == pytest.approx(2.779202e-4)
+    assert power["internal"] == pytest.approx(1.928201e-4)
+    assert power["switching"] == pytest.approx(8.509865e-5)
+    assert power["leakage"] == pytest.approx(1.427323e-9)
+
+
+def test_annotation_share_of_a_whole_dump():
+    text = "Annotated 1379 pin activities.\nvcd          1379\nunannotated     0\n"
+    share, annotated, total = flow.annotation_share(text)
+    assert (share, annotated, total) == (1.0, 1379, 1379)
+    flow.check_annotated(share, annotated, total)
+
+
+def test_low_annotation_is_refused():
+    text = "Annotated 47 pin activities.\nvcd            47\nunannotated  1332\n"
+    share, annotated, total = flow.annotation_share(text)
+    assert share == pytest.approx(47 / 1379)
+    with pytest.raises(BenchError, match="47 of 1379"):
+        flow.check_annotated(share, annotated, total)
+
+
+def test_no_vcd_annotation_raises():
+    with pytest.raises(BenchError, match="VCD"):
+        flow.annotation_share("Annotated 0 pin activities.\nunannotated  1379\n")
+
+
+def test_annotation_counts_must_agree():
+    with pytest.raises(BenchError, match="annotated"):
+        flow.annotation_share("Annotated 1000 pin activities.\nvcd          1379\nunannotated     0\n")
+
+
+def test_power_report_without_total_raises():
+    report = flow.sections(POWER_REPORT, flow.POWER_SECTIONS)["power"]
+    with pytest.raises(BenchError, match="Total"):
+        flow.power_totals("\n".join(line for line in report.splitlines() if not line.startswith("Total")))
+
+
+def test_power_report_without_table_raises():
+    with pytest.raises(BenchError, match="watts"):
+        flow.power_totals("Total 1.0e-04 1.0e-05 1.0e-09 1.1e-04 100.0%\n")
+
+
+def test_power_parts_must_add_up():
+    report = flow.sections(POWER_REPORT, flow.POWER_SECTIONS)["power"].replace("2.779202e-04", "3.779202e-04")
+    with pytest.raises(BenchError, match="add up"):
+        flow.power_totals(report)
+
+
+def test_missing_power_section_raises():
+    with pytest.raises(BenchError, match="power"):
+        flow.sections(POWER_REPORT.replace("== power\n", ""), flow.POWER_SECTIONS)
+
+
+def write_vcd(path, scope="controller"):
+    path.write_text(f"$timescale 1ps $end\n$scope module tb_controller $end\n$scope module model $end\n"
+                    f"$scope module {scope} $end\n$var wire 1 ! clk $end\n$upscope $end\n$enddefinitions $end\n")
+    return path
+
+
+def test_activity_run_counts_checked_conversions(tmp_path):
+    vcd = write_vcd(tmp_path / "activity.vcd")
+    assert flow.activity_run("monitored_conversions = 400\nfailures = 0\n", vcd) == 400
+
+
+def test_activity_run_with_failures_raises(tmp_path):
+    vcd = write_vcd(tmp_path / "activity.vcd")
+    with pytest.raises(BenchError, match="failed 3 checks"):
+        flow.activity_run("monitored_conversions = 400\nfailures = 3\n", vcd)
+
+
+def test_activity_run_without_vcd_raises(tmp_path):
+    with pytest.raises(BenchError, match="no VCD"):
+        flow.activity_run("monitored_conversions = 400\nfailures = 0\n", tmp_path / "activity.vcd")
+
+
+def test_activity_run_with_another_scope_raises(tmp_path):
+    vcd = write_vcd(tmp_path / "activity.vcd", scope="dut")
+    with pytest.raises(BenchError, match="scope"):
+        flow.activity_run("monitored_conversions = 400\nfailures = 0\n", vcd)
+
+
+def test_activity_run_without_counts_raises(tmp_path):
+    vcd = write_vcd(tmp_path / "activity.vcd")
+    with pytest.raises(BenchError):
+        flow.activity_run("failures = 0\n", vcd)
