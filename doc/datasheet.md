@@ -40,10 +40,14 @@ delivered for the chip's simulations.
 | vref | analog in | 1.2 V reference, decoupled on chip by 21 pF; characterised with a 20 ohm source |
 | clk | in | 60 MHz clock, 12 cycles a conversion |
 | rst_n | in | asynchronous reset, active low; the sampling switches are held open while it is low; its release passes a two-flop synchroniser and starts the trim |
+| pd | in | power-down request, a level, through a two-flop synchroniser; taken at the end of the conversion or trim search in progress; powered down, the sampling switches are held open, the strobes, the top-plate short and every DAC line are off, dvalid and ready are low and the trim code is kept |
+| trim_req | in | re-trim request, taken on its rising edge through a two-flop synchroniser; the trim search runs at the end of the conversion in progress |
+| trim_load | in | trim override, taken on its rising edge through a two-flop synchroniser; trim_in becomes the trim code at the start of the next conversion |
+| trim_in[4:0] | in | code that trim_load sets, sign and magnitude packed as trim_code; through a two-flop synchroniser, steady from one clock period before trim_load rises until trim_load falls |
 | dout[9:0] | out | offset binary code, valid while dvalid is high |
 | dvalid | out | high for one cycle a conversion |
-| ready | out | high once the start-up trim has ended |
-| trim_code[4:0] | out | sign and magnitude of the trim code found at start-up |
+| ready | out | high while conversions run; low in reset, during every trim search and while powered down |
+| trim_code[4:0] | out | sign and magnitude of the trim code in use, found by a search or loaded |
 | vdd, vss | supply | analog supply and ground; the controller has its own digital supply |
 
 ## Operating conditions
@@ -73,6 +77,40 @@ final at edge 37 and the first conversion starts at edge 42, with ready high fro
 may be asserted at any time, and the trim then runs again. While rst_n is low, sample_en is low,
 so the sampling switches hold and their boost capacitors recharge however long the reset lasts,
 and the first two cycles after the release are a fresh track. The clock may stop during reset.
+
+### Modes
+
+pd, trim_req, trim_load and trim_in each pass a two-flop synchroniser, cleared while rst_n is
+low, so no mode input acts during reset. E below is the first rising clock edge that samples an
+input at its new level, and the controller takes the input at edge E + 2. The controller changes
+mode only at a boundary: the edge that ends a conversion (where dvalid rises), the edge that ends
+a trim search (where ready would rise), or any edge while powered down. So neither a conversion
+nor a search is ever cut short, no dout comes from a partial trim code, and the trim code never
+changes inside a conversion.
+
+| Input | Taken at | Acts at | Then |
+|---|---|---|---|
+| trim_req rises | edge E + 2 | the first conversion end after E + 2 (edge E + 3 to E + 14), or the release of pd | a trim search as at start-up, from code zero, with ready low: sample_en high for 2 cycles, the code final 35 edges after the search starts, conversions again 40 edges after it, the first dvalid 12 edges later |
+| trim_load rises | edge E + 2, with trim_in as sampled at E | the first edge after E + 2 at which a conversion starts: after a conversion, after a search or on the release of pd | trim_code reads the loaded code, trim_half low |
+| pd high | from edge E + 2, a level | the first boundary at or after E + 2 | the conversion in progress ends with its dvalid at that edge; sample_en, cmp_en, short_en, dac_hi, dac_lo, dvalid and ready stay low |
+| pd low | edge E + 2 | edge E + 2 | a fresh conversion with the trim code kept (sample_en and ready rise, dvalid at E + 14), or the pending search |
+
+- trim_req and trim_load act on their rising edges: hold each high for two clock periods or
+  more and low for two or more between rises. A level held high asks once.
+- A request taken during a search, or at the edge where one starts, is served by that search and
+  dropped. So is trim_req rising with the release of rst_n or held high through reset: the
+  start-up trim serves it.
+- A request taken while powered down waits, and its search runs on the release of pd before any
+  conversion. With pd and a request together, the controller powers down first and searches once
+  pd is released.
+- A load waits for the next conversion's start. A load taken during a search (the start-up one
+  included, so also trim_load held high through the release of rst_n) replaces the search's
+  result before the first conversion after it; a load taken while powered down acts on the
+  release. A later load before then replaces the earlier one. trim_in must be steady from one
+  clock period before trim_load rises until trim_load falls.
+- pd is read at boundaries only, so a pd pulse that ends between two boundaries does nothing. pd
+  held high through the release of rst_n lets the start-up trim run and powers down at its end.
+- rst_n clears every mode: the trim code returns to zero and a loaded code is lost.
 
 ## Characterisation
 
