@@ -382,10 +382,16 @@ module tb_controller;
         drive(name, 0);
     endtask
 
-    // 0.3 of a period after the given edge after the release, or a given time in ns.
+    // The given time after the given edge after the release. A controller whose
+    // lines came late can have passed the edge already: that fails, and the case
+    // goes on from where it is.
     task automatic wait_edge(input int edge_number, input real phase_ns);
-        if (!released || edges >= edge_number)
-            $fatal(1, "%s:%0d: edge %0d after the release has passed", path, line_number, edge_number);
+        if (!released)
+            $fatal(1, "%s:%0d: at with reset asserted", path, line_number);
+        if (edges >= edge_number) begin
+            fail($sformatf("edge %0d had passed (edge %0d) when the case came to it", edge_number, edges));
+            return;
+        end
         wait (edges == edge_number);
         #(phase_ns);
     endtask
