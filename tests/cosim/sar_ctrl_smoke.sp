@@ -17,10 +17,13 @@ vrst rst_n 0 pwl(0 0 52n 0 52.1n {vdd})
 .model comparator adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p
 
 ain [clk rst_n] [clk_d rst_n_d] to_digital
+* mode inputs held low: no power-down, re-trim request or trim load
+vmode mode 0 0
+amode [mode mode mode mode mode mode mode mode] [pd_d req_d load_d tin4_d tin3_d tin2_d tin1_d tin0_d] to_digital
 
 * CONTROLLER
 .model ctrl d_cosim simulation="ivlng" sim_args=["sar_ctrl_cosim"] delay=0.4n
-actrl [clk_d rst_n_d cmp_d]
+actrl [clk_d rst_n_d cmp_d pd_d req_d load_d tin4_d tin3_d tin2_d tin1_d tin0_d]
 + [sample_en_d cmp_en_d short_en_d
 +  hi8_d hi7_d hi6_d hi5_d hi4_d hi3_d hi2_d hi1_d hi0_d
 +  lo8_d lo7_d lo6_d lo5_d lo4_d lo3_d lo2_d lo1_d lo0_d
@@ -52,7 +55,7 @@ acmp [%vd(top thr)] [cmp_d] comparator
 
 .control
 set num_threads=1
-tran 0.1n 1150n
+tran 0.1n 1200n
 wrdata sar_ctrl_smoke.txt v(dvalid) v(ready) v(trim_sign) v(trim_mag3) v(trim_mag2) v(trim_mag1) v(trim_mag0)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc
