@@ -10,7 +10,8 @@
 // not be reused" and a segmentation fault as the second instance starts. So the
 // pair's bench runs both sar_ctrl instances in one simulation. They share clk and
 // rst_n, as the pair's channels do, and each has its own comparator input, its
-// own synchroniser and its own state.
+// own synchroniser and its own state. The pair's bench exercises no mode, so each
+// controller's mode inputs (pd, trim_req, trim_load, trim_in) are tied low here.
 //
 // The shim keeps 32 bits a port, so each channel's 39 outputs are split over two
 // ports as in sar_ctrl_cosim, and d_cosim joins the four in declaration order:
@@ -53,6 +54,10 @@ module sar_ctrl_pair_cosim (
         .clk       (in_vec[3]),
         .rst_n     (in_vec[2]),
         .cmp       (in_vec[1]),
+        .pd        (1'b0),
+        .trim_req  (1'b0),
+        .trim_load (1'b0),
+        .trim_in   (5'd0),
         .sample_en (out_i[38]),
         .cmp_en    (out_i[37]),
         .short_en  (out_i[36]),
@@ -71,6 +76,10 @@ module sar_ctrl_pair_cosim (
         .clk       (in_vec[3]),
         .rst_n     (in_vec[2]),
         .cmp       (in_vec[0]),
+        .pd        (1'b0),
+        .trim_req  (1'b0),
+        .trim_load (1'b0),
+        .trim_in   (5'd0),
         .sample_en (out_q[38]),
         .cmp_en    (out_q[37]),
         .short_en  (out_q[36]),
