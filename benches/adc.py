@@ -14,7 +14,7 @@ from benches.runner import (FIRST_EDGE, LOOSE_CHARGE, RESET_RELEASE, ROOT, TRAPE
 from measure.adc import (driver_delay, first_captures, first_strobe, plate_common_mode, plate_difference,
                          plate_extremes, rail_excursion, step_gain)
 from measure.codes import decode_codes, dvalid_pulses, endpoint_fit, read_word
-from measure.power import block_power, conversion_window
+from measure.power import block_power, conversion_window, held_low, park_instant, shares
 from measure.waveform import CLOCK_PERIOD, crossings, guarded, load_wrdata, print_figures
 
 TRIM_CYCLES = 40
@@ -35,6 +35,19 @@ SAVE_FROM = RESET_HOLD - 50e-9
 MAXIMUM_STEP = 100e-9
 TRACK_BEFORE = 1e-9           # window about each rise of sample_en
 TRACK_AFTER = 5e-9
+
+# POWER-DOWN
+# Every figure of the conversions is read from the run up to conversion_stop(), where the
+# run ended before power-down was added. pd rises a quarter period after that, so that its
+# breakpoint falls outside those figures' data. The ninth conversion, already started,
+# runs to its end and the controller parks on the edge that raises its dvalid. The
+# power-down figures average a quiet window of whole clock periods, which starts PD_SETTLE
+# after ready falls: the last DAC recharge has long ended by then (the reference's 20 ohm
+# and 21 pF take 0.42 ns), and so has the ninth dvalid pulse.
+PD_RISE_AFTER = 1.75 * CLOCK_PERIOD
+PD_SETTLE = 6 * CLOCK_PERIOD
+PD_WINDOW = 60 * CLOCK_PERIOD
+PARKED_LINES = ["sample_en", "cmp_en", "short_en", "dvalid", "ready"]
 
 GAIN_WINDOW = 100e-9          # one top-plate step a window
 GAIN_POINTS = (("vcm", 0.0, "hi"), ("high", 1.2, "hi"), ("low", -1.2, "lo"))
@@ -59,6 +72,16 @@ REFERENCE_BLOCK = "reference"     # DAC drivers and decap, from vvref
 BLOCKS = [*ANALOG_SUPPLIES.values(), REFERENCE_BLOCK]
 SUPPLY_CURRENTS = [f"i{pin}" for pin in ANALOG_PINS]
 DRIVER_NODES = ["xcore.xdp.a8", "xcore.xdp.b8", "xcore.xdn.a8", "xcore.xdn.b8"]
+
+
+def conversion_stop():
+    """End of the conversion figures' data: one and a half periods after the eighth dvalid edge."""
+    return edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS) + 1.5 * CLOCK_PERIOD
+
+
+def pd_rise():
+    """When the bench raises pd, by the schedule."""
+    return edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS) + PD_RISE_AFTER
 
 
 def edge(cycle):
@@ -187,8 +210,11 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
     inp = steps(vcm + held / 2, [(time, vcm + level / 2) for time, level in events], 1e-9)
     inn = steps(vcm - held / 2, [(time, vcm - level / 2) for time, level in events], 1e-9)
 
-    stop = edge(TRIM_CYCLES + CONVERSION_CYCLES * CONVERSIONS) + 1.5 * CLOCK_PERIOD
-    saved = ["v(clk)", "v(dvalid)", "v(cmp_en)", "v(ready)", "v(sample_en)",
+    # The ninth conversion runs to its end, then the controller parks and the quiet
+    # window follows, with a period to spare.
+    park = edge(TRIM_CYCLES + CONVERSION_CYCLES * (CONVERSIONS + 1))
+    stop = park + PD_SETTLE + PD_WINDOW + CLOCK_PERIOD
+    saved = ["v(clk)", "v(dvalid)", "v(cmp_en)", "v(ready)", "v(sample_en)", "v(short_en)",
              *[f"v(dout{bit})" for bit in range(9, -1, -1)],
              "v(xcore.top_p)", "v(xcore.top_n)", "v(trim_sign)", "v(trim_mag3)", "v(trim_mag2)",
              "v(trim_mag1)", "v(trim_mag0)", *[f"v({node})" for node in DRIVER_NODES],
@@ -200,10 +226,11 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
         f"vinp vinp_src 0 pwl({inp})",
         f"vinn vinn_src 0 pwl({inn})",
         reset_line(RESET_DELAY),
+        f"vpd pd_in 0 pwl(0 0 {pd_rise():.12g} 0 {pd_rise() + 0.1e-9:.12g} {{vdd}})",
         "",
         "* CONTROLLER",
         *cosim_lines(vdd, "controller", cosim, output_delay),
-        *cosim_instance("actrl", "controller", digital),
+        *cosim_instance("actrl", "controller", digital, modes={"pd": "pd_in"}),
         f"about [{digital}] [{analog}] bridge_out",
         "",
         ".control",
@@ -216,7 +243,8 @@ def conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay):
     return "\n".join(lines) + "\n", stop
 
 
-CONVERSION_NAMES = (["clk", "dvalid", "cmp_en", "ready", "sample_en"] + [f"dout{bit}" for bit in range(9, -1, -1)]
+CONVERSION_NAMES = (["clk", "dvalid", "cmp_en", "ready", "sample_en", "short_en"]
+                    + [f"dout{bit}" for bit in range(9, -1, -1)]
                     + ["top_p", "top_n", "trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
                     + DRIVER_NODES + SUPPLY_CURRENTS + ["ivref", "vref_src"])
 
@@ -226,6 +254,27 @@ def block_sources(waves, vdd):
     sources = {block: [(waves[f"i{pin}"], vdd)] for pin, block in ANALOG_SUPPLIES.items()}
     sources[REFERENCE_BLOCK] = [(waves["ivref"], waves["vref_src"])]
     return sources
+
+
+def power_down_figures(time, waves, vdd):
+    """Each block's power and share in power-down, from the quiet window after the controller parks."""
+    rises, _ = dvalid_pulses(time, waves["dvalid"], vdd)
+    if rises.size != CONVERSIONS + 1:
+        raise BenchError(f"{rises.size} conversions ended, expected {CONVERSIONS + 1} before the power-down")
+    park = park_instant(time, waves["ready"], vdd)
+    if park < rises[-1]:
+        raise BenchError("ready fell before the last conversion ended")
+    start = park + PD_SETTLE
+    end = start + PD_WINDOW
+    held_low(time, {name: waves[name] for name in PARKED_LINES}, start, end, vdd)
+    blocks = block_power(time, block_sources(waves, vdd), start, end)
+    share = shares(blocks)
+    figures = {"pd_power_uw": sum(blocks.values()) * 1e6}
+    figures.update({f"pd_power_{block}_uw": blocks[block] * 1e6 for block in BLOCKS})
+    figures.update({f"pd_share_{block}_pct": share[block] * 100 for block in BLOCKS})
+    figures["pd_window_us"] = PD_WINDOW * 1e6
+    figures["pd_park_after_rise_ns"] = (park - pd_rise()) * 1e9
+    return figures
 
 
 def model_trim_code(folder):
@@ -249,14 +298,17 @@ def main():
 
     # The model's parameters come from their own decks, which run beside the whole circuit.
     cosim = link_cosim(folder, "build/cosim/sar_ctrl_cosim")
-    deck, stop = conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay)
+    deck, _ = conversion_deck(vdd, vcm, vref, full_scale, cosim, output_delay)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(block_parameters, folder, vdd, vref, temperature, gains)
         started = clock.monotonic()
         run_ngspice(folder, deck, "conversion", minutes=50)
         conversion_seconds = clock.monotonic() - started
         parameters, extra = pending.result()
-    time, waves = load_wrdata(folder / "conversion.dat", CONVERSION_NAMES)
+    whole_time, whole_waves = load_wrdata(folder / "conversion.dat", CONVERSION_NAMES)
+    pd_figures = power_down_figures(whole_time, whole_waves, vdd)
+    kept = whole_time <= conversion_stop()
+    time, waves = whole_time[kept], {name: wave[kept] for name, wave in whole_waves.items()}
 
     codes, _ = decode_codes(time, waves["dvalid"], [waves[f"dout{bit}"] for bit in range(9, -1, -1)], vdd)
     if len(codes) != CONVERSIONS:
@@ -269,7 +321,8 @@ def main():
     common_mode = plate_common_mode(time, waves["top_p"], waves["top_n"], strobe, vcm)
 
     trim_lines = ["trim_sign", "trim_mag3", "trim_mag2", "trim_mag1", "trim_mag0"]
-    trim_code = read_word(time, [waves[name] for name in trim_lines], [stop], vdd, trim_lines)[0]
+    trim_code = read_word(whole_time, [whole_waves[name] for name in trim_lines], [conversion_stop()], vdd,
+                          trim_lines)[0]
 
     # START OF TRACKING
     starts = crossings(time, waves["sample_en"], vdd / 2, "rise")
@@ -331,6 +384,7 @@ def main():
         "top_plate_extra_ff": top_plate_extra() * 1e15,
         "reset_hold_us": RESET_HOLD * 1e6,
         "conversion_run_s": conversion_seconds,
+        **pd_figures,
     }
     for index, (level, code) in enumerate(zip(LEVELS, codes)):
         figures[f"input_mv_{index}"] = level * full_scale * 1e3

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.waveform import MeasureError, sample
+from measure.waveform import MeasureError, crossings, sample
 
 
 def average_power(time, current, voltage, start, stop):
@@ -75,3 +75,42 @@ def block_power(time, sources, start, stop):
             raise MeasureError(f"block {block} has no source")
         powers[block] = sum(average_power(time, current, voltage, start, stop) for current, voltage in feeds)
     return powers
+
+
+# POWER-DOWN
+
+def park_instant(time, ready, vdd):
+    """The instant the controller parks on a power-down: the one fall of ready through vdd/2."""
+    vdd = float(vdd)
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"vdd must be positive and finite, not {vdd!r}")
+    falls = crossings(time, ready, vdd / 2, "fall")
+    if falls.size != 1:
+        raise MeasureError(f"ready falls {falls.size} times, expected once, at the power-down")
+    return float(falls[0])
+
+
+def held_low(time, lines, start, stop, vdd, share=0.2):
+    """Raise unless every named line stays below share * vdd from start to stop."""
+    time = np.asarray(time, dtype=float)
+    start, stop, vdd = float(start), float(stop), float(vdd)
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or outside the data")
+    inside = (time >= start) & (time <= stop)
+    for name, wave in lines.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape:
+            raise MeasureError(f"{name} and time are of unequal length")
+        edges = sample(time, wave, [start, stop])
+        highest = max(float(np.max(wave[inside], initial=-np.inf)), float(np.max(edges)))
+        if highest >= share * vdd:
+            raise MeasureError(f"{name} reaches {highest:.3f} V between {start:.4e} and {stop:.4e} s, "
+                               f"so the controller has not parked")
+
+
+def shares(powers):
+    """Each block's share of the total of powers; the total must be positive."""
+    total = float(sum(powers.values()))
+    if not np.isfinite(total) or total <= 0:
+        raise MeasureError(f"the blocks' total power is {total:g} W, so no share can be taken")
+    return {block: float(power) / total for block, power in powers.items()}

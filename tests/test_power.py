@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.power import average_power, block_power, conversion_window
+from measure.power import average_power, block_power, conversion_window, held_low, park_instant, shares
 from measure.waveform import MeasureError
 
 PERIOD = 200e-9
@@ -159,3 +159,64 @@ def test_a_bad_block_source_raises():
         block_power(time, {"comparator": [(current[:-1], 1.8)]}, PERIOD, 5 * PERIOD)
     with pytest.raises(MeasureError):
         block_power(time, {"comparator": [(current, 1.8)]}, PERIOD, 7 * PERIOD)
+
+
+# POWER-DOWN
+
+def ready_line(falls_at, rises_at=20e-9, end=2e-6, vdd=1.8):
+    time = np.linspace(0.0, end, 20001)
+    up = np.clip((time - rises_at) / 100e-12 + 0.5, 0, 1)
+    down = np.clip((time - falls_at) / 100e-12 + 0.5, 0, 1)
+    return time, vdd * (up - down)
+
+
+def test_park_instant_is_the_fall_of_ready():
+    time, ready = ready_line(1.2e-6)
+    assert park_instant(time, ready, 1.8) == pytest.approx(1.2e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("falls_at", [3e-6, None])
+def test_ready_that_never_falls_or_falls_twice_raises(falls_at):
+    time, ready = ready_line(falls_at if falls_at else 1e-6)
+    if falls_at is None:
+        ready = ready + 1.8 * np.clip((time - 1.5e-6) / 100e-12, 0, 1) - 1.8 * np.clip((time - 1.7e-6) / 100e-12, 0, 1)
+    with pytest.raises(MeasureError):
+        park_instant(time, ready, 1.8)
+
+
+def test_held_low_passes_quiet_lines():
+    time = np.linspace(0.0, 2e-6, 2001)
+    lines = {"sample_en": np.where(time < 0.5e-6, 1.8, 0.0), "ready": np.full(time.shape, 0.01)}
+    held_low(time, lines, 0.6e-6, 1.9e-6, 1.8)
+
+
+def test_a_pulse_inside_the_window_raises():
+    time = np.linspace(0.0, 2e-6, 2001)
+    pulse = np.where((time > 1.0e-6) & (time < 1.01e-6), 1.8, 0.0)
+    with pytest.raises(MeasureError, match="cmp_en"):
+        held_low(time, {"sample_en": np.zeros_like(time), "cmp_en": pulse}, 0.6e-6, 1.9e-6, 1.8)
+
+
+def test_a_line_high_at_the_window_edge_raises():
+    time = np.linspace(0.0, 2e-6, 2001)
+    falling = np.where(time < 0.6e-6, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        held_low(time, {"dvalid": falling}, 0.5995e-6, 1.9e-6, 1.8)
+
+
+@pytest.mark.parametrize("start, stop", [(1e-6, 1e-6), (-1e-9, 1e-6), (1e-6, 3e-6)])
+def test_held_low_bad_window_raises(start, stop):
+    time = np.linspace(0.0, 2e-6, 2001)
+    with pytest.raises(MeasureError):
+        held_low(time, {"ready": np.zeros_like(time)}, start, stop, 1.8)
+
+
+def test_shares_add_to_one():
+    share = shares({"comparator": 0.3e-6, "reference": 0.1e-6, "sampling": 0.0})
+    assert share == pytest.approx({"comparator": 0.75, "reference": 0.25, "sampling": 0.0})
+
+
+@pytest.mark.parametrize("powers", [{}, {"a": 0.0}, {"a": 1e-6, "b": -2e-6}, {"a": np.nan}])
+def test_shares_of_no_positive_total_raise(powers):
+    with pytest.raises(MeasureError):
+        shares(powers)
