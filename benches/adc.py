@@ -1,4 +1,4 @@
-"""Whole-circuit bench: top-plate gain, start-up trim and eight DC conversions on the transistors."""
+"""Whole-circuit bench: top-plate gain, start-up trim, eight DC conversions and power-down on the transistors."""
 
 import concurrent.futures
 import os
