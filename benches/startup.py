@@ -1,8 +1,8 @@
 """Start-up bench: the controller's trim search on the sampling front end with an input held through reset."""
 
 from benches.adc import GAIN_POINTS, gain_deck, top_plate_gain
-from benches.runner import (FIRST_EDGE, ROOT, TRAPEZOIDAL, clock_lines, cosim_lines, header_lines, link_cosim,
-                            reset_line, run_folder, run_ngspice, setting)
+from benches.runner import (FIRST_EDGE, ROOT, TRAPEZOIDAL, clock_lines, cosim_instance, cosim_lines, header_lines,
+                            link_cosim, reset_line, run_folder, run_ngspice, setting)
 from benches.trim import INPUT_UNIT, INPUT_ZERO
 from measure.adc import plate_difference
 from measure.startup import startup_figures
