@@ -1,12 +1,14 @@
 # Flensar datasheet
 
 Flensar is a 10-bit, 5 MS/s fully differential SAR ADC in SKY130 for the I and Q baseband of a
-low-IF receiver. This release holds one channel. It samples on the top plates of a split-half
+low-IF receiver. Each channel samples on the top plates of a split-half
 binary CDAC through bootstrapped NMOS switches, resolves one bit a clock with a triple-tail
 comparator that has a feedforward path into its latch, and trims that comparator's offset with a
 signed 5-bit capacitor array at every start-up. A synthesisable SystemVerilog controller runs the
-conversion and the trim search, and a real-number SystemVerilog model of the whole channel is
-delivered for the chip's simulations.
+conversion and the trim search, re-trims on request, loads and reads back the trim code, and
+powers the channel down between bursts. A real-number SystemVerilog model of the whole channel is
+delivered for the chip's simulations. Two channels form the I/Q pair on one clock and one
+reference pin.
 
 ## Block diagram
 
@@ -30,7 +32,7 @@ delivered for the chip's simulations.
 | comparator | input preamplifier, second gain stage and regenerative latch with feedforward, SR latch, signed 5-bit trim array; drawn in Magic |
 | clock_gen | strobe and switch phases from clk, sample_en, cmp_en and short_en |
 | vref_decap | 21 pF of NMOS capacitance on vref |
-| sar_ctrl | conversion and trim controller with a two-flop synchroniser on the release of rst_n, routed on sky130hd |
+| sar_ctrl | conversion, trim, re-trim, trim-load and power-down controller, every asynchronous input through a two-flop synchroniser, routed on sky130hd |
 
 ## Pins
 
@@ -48,7 +50,8 @@ delivered for the chip's simulations.
 | dvalid | out | high for one cycle a conversion |
 | ready | out | high while conversions run; low in reset, during every trim search and while powered down |
 | trim_code[4:0] | out | sign and magnitude of the trim code in use, found by a search or loaded |
-| vdd, vss | supply | analog supply and ground; the controller has its own digital supply |
+| vdd_sw, vdd_cmp, vdd_clk, vdd_dac | supply | analog supplies at one level (1.62 to 1.98 V), one pin a block so that each can be decoupled and measured apart: sampling and short switches, comparator, clock_gen, and the gate buffers of the DAC drivers |
+| vss | supply | analog ground; the controller has its own digital supply |
 
 ## Operating conditions
 

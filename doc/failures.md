@@ -689,3 +689,51 @@ tracks +90% of full scale, so the plates reach the trim in the same state either
 stays as a check on the start-up's common mode; the controller's reset rows (reset_values,
 reset_holds_switches) are what catch the fault, and a reset long enough for the boost to run out
 was not simulated.
+
+## Controller's clock pin slew after the modes
+
+The modes added 26 flops (76 in all), and TritonCTS built eight clock leaves, which loaded the
+clock pin's driver to 0.546 ns of slew against the SDC's 0.36 ns (flow bench, `make flow` on the
+branch of the modes). CTS_CLUSTER_SIZE = 20 changed nothing, since each leaf still took at most
+15 sinks. Leaves of clkbuf_8 gave 0.378 ns and -0.030 ns of setup slack. Merging sibling leaves
+into four gave 0.315 ns but -0.0042 ns of setup on dac_hi[8], and a larger flop (dfrtp_4) was
+slower there (1.236 against 1.060 ns). flow/post_cts.tcl now merges the leaves into four, removes
+the tree's dummy loads and puts the four bit-8 and bit-7 DAC flops on a small clock buffer of
+their own: +0.0265 ns of setup slack and 0.344 ns of slew (flow bench on commit 85c965a).
+
+## Controller's power from a VCD of one scope
+
+The flow bench's first activity-based power read a VCD dumped at the controller's scope alone,
+which OpenSTA matched to 47 of 1379 pins (249 uW, the rest at the default activity). A dump of
+the full depth annotates every pin (1497 of 1497 on commit 85c965a, 341.7 uW), and the bench now
+refuses a run with less than 99% of the pins annotated.
+
+## Controller bench's first run of the modes
+
+The first run of the new monitor in tests/tb_controller.sv failed every range check: its history
+word was declared 44 bits wide for 39 bits of fields, so each check read the wrong bits. Icarus 13
+also has no associative arrays indexed by int, so the monitor uses a fixed-size array. A case line
+that waits for an edge the controller has already passed stopped the run, so a planted fault
+aborted a case instead of counting failures; such a line now counts as a failure and the case
+goes on.
+
+## Two controllers in one ngspice process
+
+The I/Q pair's first deck held two d_cosim instances of sar_ctrl_cosim. ngspice stopped with
+"This VVP simulation has already run and can not be reused" and a segmentation fault, also with
+two copies of the compiled file under different names: the Icarus shim loads one libvvp a
+process. rtl/sar_ctrl_pair_cosim.sv holds both sar_ctrl instances in one simulation instead.
+
+## Start-up bench lost its helper's import
+
+When the modes were joined on main, benches/startup.py's d_cosim line called the runner's new
+instance helper without importing it, and 20 of 20 runs at slow_cold stopped with a NameError
+(`signoff sim benches/startup.toml`, on the pair's branch). The import was added.
+
+## Crosstalk row on a weak reference
+
+The pair's crosstalk row read 0 LSB at tt, so a copy with the bench's reference source at 1 kOhm
+in place of 20 ohm (reference time constant 21 ns against a 16.7 ns clock) was run to see it fail
+(`signoff sim signoff/flensar.toml iq --corner tt`, commit of the merge of the pair): I's codes
+moved by up to 8 LSB when Q converted, and the worse channel's DC error was 16.1 LSB, so
+iq_crosstalk and iq_dc_codes both failed. The 20 ohm source is what the specification gives.
