@@ -734,6 +734,6 @@ instance helper without importing it, and 20 of 20 runs at slow_cold stopped wit
 
 The pair's crosstalk row read 0 LSB at tt, so a copy with the bench's reference source at 1 kOhm
 in place of 20 ohm (reference time constant 21 ns against a 16.7 ns clock) was run to see it fail
-(`signoff sim signoff/flensar.toml iq --corner tt`, commit of the merge of the pair): I's codes
+(`signoff sim signoff/flensar.toml iq --corner tt` on a copy of commit be8e8c7): I's codes
 moved by up to 8 LSB when Q converted, and the worse channel's DC error was 16.1 LSB, so
 iq_crosstalk and iq_dc_codes both failed. The 20 ohm source is what the specification gives.
