@@ -130,3 +130,4 @@ clean:
 -include layout/layout.mk
 -include startup.mk
 -include checks.mk
+-include records.mk
