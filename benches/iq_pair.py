@@ -6,7 +6,7 @@ Each deck is its own ngspice process, so the trim run and the gain run draw thei
 both are draws of the sample's mismatch, as in the model bench.
 """
 
-from benches.adc import gain_deck, top_plate_gain
+from benches.adc import GAIN_POINTS, gain_deck, top_plate_gain
 from benches.parameters import comparator_trim, subfolder
 from benches.runner import run_folder, run_ngspice, setting
 from measure.waveform import guarded, load_wrdata, print_figures
@@ -14,9 +14,11 @@ from measure.waveform import guarded, load_wrdata, print_figures
 
 def channel_figures(folder, vdd, vcm, vref):
     offset, step, residual, code, measured = comparator_trim(folder, vdd)
+    # The model takes its gain at vcm alone, so only that step is run, as in the startup bench.
+    at_vcm = GAIN_POINTS[:1]
     work = subfolder(folder, "gain")
-    run_ngspice(work, gain_deck(vdd, vcm, vref), "gain", minutes=20)
-    gains = top_plate_gain(*load_wrdata(work / "gain.dat", ["top_p", "top_n", "vref"]))
+    run_ngspice(work, gain_deck(vdd, vcm, vref, at_vcm), "gain", minutes=20)
+    gains = top_plate_gain(*load_wrdata(work / "gain.dat", ["top_p", "top_n", "vref"]), at_vcm)
     return {
         "offset_mv": offset,                  # the model's offset, settled to the run's own code
         "measured_offset_mv": measured,
@@ -24,8 +26,6 @@ def channel_figures(folder, vdd, vcm, vref):
         "trimmed_code": code,
         "residual_offset_mv": residual,
         "top_plate_gain": gains["vcm"],
-        "top_plate_gain_high": gains["high"],
-        "top_plate_gain_low": gains["low"],
     }
 
 
