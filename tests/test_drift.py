@@ -237,3 +237,61 @@ def test_the_decks_search_and_bisections_find_the_ideal_comparators_code_and_thr
     assert figures["residual_offset_mv"] == pytest.approx(residual, abs=DIFFERENCE_MV)
     assert figures["drift_cold_mv"] == pytest.approx(SLOPE_UV * 1e-3 * -67, abs=DIFFERENCE_MV)
     assert figures["drift_hot_mv"] == pytest.approx(SLOPE_UV * 1e-3 * 58, abs=DIFFERENCE_MV)
+
+
+# THE RECORD'S TABLE
+def drift_log(residual=0.4, cold=0.1, hot=0.9):
+    figures = {"probe_slope_mv_per_c": -0.645, "trim_code": 18, "pretrim_offset_mv": -3.75, "trim_step_mv": 1.93,
+               "residual_offset_mv": residual, "threshold_cold_mv": cold, "threshold_hot_mv": hot,
+               "residual_again_mv": residual, "same_draw_difference_mv": 0, "drift_cold_mv": cold - residual,
+               "drift_hot_mv": hot - residual, "largest_drift_mv": max(abs(cold - residual), abs(hot - residual)),
+               "drift_cold_uv_per_c": (cold - residual) / -67 * 1e3, "drift_hot_uv_per_c": (hot - residual) / 58 * 1e3,
+               "pretrim_cold_mv": -3.1, "pretrim_hot_mv": -4.6, "pretrim_again_mv": -3.75,
+               "pretrim_drift_cold_mv": 0.65, "pretrim_drift_hot_mv": -0.85}
+    return "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
+
+
+def check_log(controller=18, deck=18):
+    return (f"controller_code = {controller}\ndeck_code = {deck}\ncodes_differ = {int(controller != deck)}\n"
+            "controller_residual_mv = 0.42\ndeck_residual_mv = 0.41\nresidual_difference_mv = -0.01\n"
+            "controller_pretrim_mv = -3.74\ndeck_pretrim_mv = -3.75\ncontroller_trim_step_mv = 1.93\n"
+            "deck_trim_step_mv = 1.93\n")
+
+
+def run_folder_for(spec, number, log):
+    folder = spec / f"tt_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* tt sample {number}\n.param MC_MM_SWITCH=1\n")
+    (folder / "cells.spice").write_text("* comparator, extracted by magic\n* clock_gen\n")
+    if log is not None:
+        (folder / "command.log").write_text(log)
+
+
+def test_the_table_lists_every_sample_and_each_failure(tmp_path):
+    from benches.offset_drift_table import document
+    drift, check = tmp_path / "drift" / "spec" / "offset_drift", tmp_path / "check" / "spec" / "offset_drift_check"
+    run_folder_for(drift, 1, drift_log())
+    run_folder_for(drift, 2, drift_log(residual=-0.3, cold=-1.6, hot=0.2))
+    run_folder_for(drift, 3, "offset_drift: the residual at 27 C was +0.400 mV first and +0.700 mV after\n")
+    run_folder_for(check, 1, check_log())
+    run_folder_for(check, 2, check_log(controller=18, deck=19))
+    text, broken = document(tmp_path / "drift", tmp_path / "check", 4, 2, "abc1234", 30)
+    assert broken
+    assert "| 1 | +2 | -3.75 | 1.930 | +0.40 | +0.10 | +0.90 | -0.30 | +0.50 |" in text
+    assert "The largest drift of the trimmed threshold is -1.30 mV (sample 2, from 27 C to -40 C)" in text
+    assert "Drift sample 3: offset_drift: the residual at 27 C was" in text
+    assert "Drift sample 4: no run was found." in text
+    assert "Search check sample 2: the deck's search found code +3, the controller +2." in text
+    assert "The two searches found the same code on 1 of 2 samples." in text
+    assert "commit abc1234" in text and "comparator from its extracted layout" in text
+
+
+def test_the_table_of_a_whole_run_has_no_failures(tmp_path):
+    from benches.offset_drift_table import document
+    drift, check = tmp_path / "drift" / "spec" / "offset_drift", tmp_path / "check" / "spec" / "offset_drift_check"
+    run_folder_for(drift, 1, drift_log())
+    run_folder_for(drift, 2, drift_log())
+    run_folder_for(check, 1, check_log())
+    text, broken = document(tmp_path / "drift", tmp_path / "check", 2, 1, "abc1234", 30)
+    assert not broken
+    assert text.endswith("## Failures\n\nNone.\n")
