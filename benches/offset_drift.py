@@ -42,10 +42,11 @@ CHECK_START = trim.CYCLES
 # CIRCUIT
 # With the configuration's reltol of 1e-4 and no XSPICE device (so trtol 7), the pre-trim
 # threshold of tt sample 1 at -40 C moved by 0.14 mV when the largest time step went from
-# 1 ns to 0.1 ns, and the full code's threshold at 27 C by 0.12 mV when a marker source was
-# added. With reltol 1e-5 every threshold of that sample was the same at 1 ns and at 0.25 ns,
-# at 2.3 times the run time (180 s).
+# 1 ns to 0.1 ns, and the full code's threshold at 27 C by 0.12 mV when the stops moved from
+# exact times to the first point past them. With reltol 1e-5 every threshold of that sample
+# was the same at 1 ns and at 0.25 ns, at 2.3 times the run time (180 s against 78 s).
 TOLERANCE = ".option reltol=1e-5"
+
 
 def line_lines(mux):
     """cmp_en and the trim lines: DC sources that the .control code sets, through the kit
