@@ -47,6 +47,7 @@ def compile_pair(folder):
 def run_pair(work, compiled, parameters_i, parameters_q, vcm, vref, amplitude, signal_bin, count, minutes=20):
     """Both channels' codes, (I, Q), of the pair model on a quadrature tone in bin signal_bin."""
     work.mkdir(parents=True, exist_ok=True)
+    work, compiled = work.resolve(), pathlib.Path(compiled).resolve()     # vvp runs in work
     write_parameters(work / "parameters_i.txt", parameters_i)
     write_parameters(work / "parameters_q.txt", parameters_q)
     arguments = [f"+params_i={work / 'parameters_i.txt'}", f"+params_q={work / 'parameters_q.txt'}",
