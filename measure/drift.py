@@ -235,8 +235,8 @@ def largest(values):
 
 
 def retrim_window_c(residual_mv, rate_uv_per_c, budget_mv):
-    """Degrees of temperature change after which a residual moving at rate reaches the budget,
-    taken in the direction that the rate carries it away from zero soonest; inf for no drift."""
+    """Degrees of temperature change after which a residual reaches the budget if it moves away
+    from zero at the rate's magnitude; 0 if it is there already, inf for no drift."""
     if not budget_mv > abs(residual_mv):
         return 0.0
     rate = abs(rate_uv_per_c) * 1e-3
