@@ -28,6 +28,7 @@ CHANNEL = ("offset_mv", "measured_offset_mv", "trim_step_mv", "trimmed_code", "r
 POINT = re.compile(r"^\* (\S+) sample (\d+)\s*$")
 NOMINAL = re.compile(r"^\* (\S+)\s*$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+CELL = re.compile(r"^\* (\w+)(, extracted by \w+)?\s*$", re.M)
 
 
 # THE PAIR MODEL
@@ -86,8 +87,9 @@ def figures_of(folder):
 
 
 def read_channels(spec):
-    """{sample: figures} of the runs with every channel figure, {sample: reason} of the others, the corners."""
-    channels, failed, corners = {}, {}, set()
+    """{sample: figures} of the runs with every channel figure, {sample: reason} of the others, the
+    corners, and the cell lists of the runs (name, extracted or not)."""
+    channels, failed, corners, netlists = {}, {}, set(), set()
     for folder in sorted(spec.glob("*/")):
         header = folder / "header.spice"
         if not header.is_file():
@@ -99,13 +101,16 @@ def read_channels(spec):
                 continue
             raise MeasureError(f"{header} does not name a sample")
         corners.add(found[1])
+        cells = folder / "cells.spice"
+        if cells.is_file():
+            netlists.add(tuple(CELL.findall(cells.read_text())))
         sample = int(found[2])
         figures, last = figures_of(folder)
         if all(math.isfinite(figures.get(name, math.nan)) for name in CHANNEL):
             channels[sample] = figures
         else:
             failed[sample] = last
-    return channels, failed, corners
+    return channels, failed, corners, netlists
 
 
 def pairs(samples):
@@ -178,6 +183,19 @@ def pair_figures(work, compiled, nominal, figures_i, figures_q, seeds, vcm, vref
 
 
 # DOCUMENT
+def netlist_text(netlists):
+    """Which blocks the runs simulated from their extracted layouts and which from schematics."""
+    if len(netlists) != 1:
+        raise MeasureError("the runs differ in their cells, or none lists them")
+    cells = netlists.pop()
+    drawn = [name for name, extracted in cells if extracted]
+    plain = [name for name, extracted in cells if not extracted]
+    named = lambda names: names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    parts = ([f"the {named(drawn)} from their extracted layouts"] if drawn else []) + \
+            ([f"the {named(plain)} from their schematics"] if plain else [])
+    return "The runs simulated " + " and ".join(parts) + "."
+
+
 def db_text(value):
     return "no image" if math.isinf(value) else f"{value:.1f}"
 
@@ -186,7 +204,7 @@ def document(out, nominal_out, samples, commit, minutes, count, jobs):
     spec = out / "spec" / "iq_pair"
     if not spec.is_dir():
         raise MeasureError(f"{spec} does not exist; run make iq-pair")
-    channels, failed, corners = read_channels(spec)
+    channels, failed, corners, netlists = read_channels(spec)
     if len(corners) > 1:
         raise MeasureError(f"the runs are at corners {sorted(corners)}, not at one")
     corner = corners.pop() if corners else "no corner"
@@ -219,7 +237,7 @@ def document(out, nominal_out, samples, commit, minutes, count, jobs):
             continue
         a, b, r = channels[i], channels[q], results[k]
         rows.append(f"| {k} | {i}, {q} | {a['offset_mv']:+.2f}, {b['offset_mv']:+.2f} | "
-                    f"{a['residual_offset_mv']:+.2f}, {b['residual_offset_mv']:+.2f} | "
+                    f"{-a['residual_offset_mv']:+.2f}, {-b['residual_offset_mv']:+.2f} | "
                     f"{a['trim_step_mv']:.3f}, {b['trim_step_mv']:.3f} | {a['top_plate_gain']:.5f}, "
                     f"{b['top_plate_gain']:.5f} | {r['gain_error'] * 1e6:+.0f} | {db_text(r['irr_gain_db'])} | "
                     f"{db_text(r['irr_noise_db'])} | {db_text(r['irr_quiet_db'])} |")
@@ -241,17 +259,19 @@ def document(out, nominal_out, samples, commit, minutes, count, jobs):
         "## Method",
         "",
         "- Each mismatch sample is one channel. benches/iq_pair.py runs two decks for it: the trim bench's "
-        "deck (the controller's search in Icarus through d_cosim on the comparator's extracted layout), which "
+        "deck (the controller's search in Icarus through d_cosim on the comparator and clock_gen), which "
         "gives the offset before trim, the trim step, the code and the residual after trim; and the adc "
-        "bench's gain deck (the bit-8 step at vcm on the whole sar_adc_core: the comparator, CDAC and "
-        "bootstrap switches from their extracted layouts, the other blocks from their schematics), which "
-        "gives the top-plate gain. Each deck is its own ngspice process and so its own draw of the sample.",
+        "bench's gain deck (the bit-8 step at vcm on the whole sar_adc_core), which gives the top-plate gain. "
+        f"Each deck is its own ngspice process and so its own draw of the sample. {netlist_text(netlists)}",
+        "- Offsets are in the model's sign: a channel's comparator decides one when its input plus its offset "
+        "is positive. The offset after trim is the residual that the trim run measured at the code it found, "
+        "which the model takes at that code.",
         f"- Pair k is sample 2k - 1 as I and sample 2k as Q. The pair model (model/flensar_iq_bench.sv) runs "
         "two instances of the ADC model on one clock, one reset and one reference, with I driven by the "
         f"cosine and Q by the sine of a coherent tone in bin {signal_bin} of {count} conversions "
         f"({signal_bin / count * SAMPLE_RATE / 1e6:.4f} MHz) at {TONE_LEVEL_DB:g} dBFS of the nominal gain.",
         f"- Every other model parameter is the nominal set of the model bench at {nominal_corner} "
-        f"({nominal_path.relative_to(nominal_out.parent) if nominal_path.is_relative_to(nominal_out.parent) else nominal_path}): "
+        f"({nominal_path}): "
         "CDAC weights, comparator noise, decision time and regeneration, and the sampler's gain, delay, "
         "offset, polynomial and noise, the same for both channels. So the two channels differ only in "
         "offset, trim and top-plate gain, and neither has a sampling skew.",
@@ -259,14 +279,15 @@ def document(out, nominal_out, samples, commit, minutes, count, jobs):
         "channel's mean is removed (measure/iq.py). A channel's offset is DC and its trim moves only the "
         "offset, so the image comes from the gain difference; the column 'from the gain' gives "
         "(1 + 2g + g^2) / (1 - 2g + g^2) with g the ratio of the gains, the figure that the gains alone give.",
-        "- The model's comparator and sampler noise is on in the first image-rejection column (each channel "
-        "seeded by its sample number) and off in the second. With noise on, the image bin also holds one "
-        "bin's share of the noise; the floor column gives the tone over the mean bin, which a pair with no "
-        "mismatch would read. Without noise only quantisation remains, and it lies lower.",
+        "- The model's noise (comparator "
+        f"{nominal['noise_mv']:.3f} mV rms, sampler and kT/C {nominal['sampler_noise_mv']:.3f} mV rms) is on in "
+        "the first image-rejection column, each channel seeded by its sample number, and off in the second. "
+        "The image bin also holds one bin's share of the noise and quantisation; the floor below is the "
+        "tone's power over the mean power of the other bins, which a pair with no mismatch would read.",
         "",
         "## Results",
         "",
-        "| Pair | Samples (I, Q) | Offset before trim (mV) | Residual after trim (mV) | Trim step (mV) "
+        "| Pair | Samples (I, Q) | Offset before trim (mV) | Offset after trim (mV) | Trim step (mV) "
         "| Top-plate gain | Gain error (ppm) | IRR from the gain (dB) | IRR, noise on (dB) | IRR, noise off (dB) |",
         "|---|---|---|---|---|---|---|---|---|---|",
         *rows,
@@ -282,9 +303,9 @@ def document(out, nominal_out, samples, commit, minutes, count, jobs):
             f"Over the {len(results)} pairs, the image rejection with the model's noise on is "
             f"{db_text(noisy[0])} dB at worst (pair {worst_pair}) and {db_text(float(np.median(noisy)))} dB at "
             f"the median; with noise off, {db_text(quiet[0])} dB at worst and "
-            f"{db_text(float(np.median(quiet)))} dB at the median. A bin of noise lies "
+            f"{db_text(float(np.median(quiet)))} dB at the median. A mean bin of noise and quantisation lies "
             f"{min(floors):.1f} to {max(floors):.1f} dB under the tone with noise on and "
-            f"{min(quiet_floors):.1f} to {max(quiet_floors):.1f} dB with it off, so a figure near that floor "
+            f"{min(quiet_floors):.1f} to {max(quiet_floors):.1f} dB with it off (quantisation alone), so a figure near that floor "
             "reads the floor rather than the mismatch.",
             "",
         ]

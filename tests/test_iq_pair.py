@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -121,7 +122,7 @@ def test_channels_are_read_and_a_failed_sample_is_kept_apart(tmp_path):
     sample(spec, "tt_sample_1", "* tt sample 1", FIGURES)
     sample(spec, "tt_sample_2", "* tt sample 2", "iq_pair: ngspice exited with 1\n")
     sample(spec, "tt", "* tt", FIGURES)
-    channels, failed, corners = read_channels(spec)
+    channels, failed, corners, netlists = read_channels(spec)
     assert sorted(channels) == [1] and channels[1]["top_plate_gain"] == pytest.approx(0.97712)
     assert failed == {2: "iq_pair: ngspice exited with 1"}
     assert corners == {"tt"}
@@ -143,3 +144,13 @@ def test_the_nominal_set_is_the_model_benchs_own_file(tmp_path):
     (folder / "tone" / "parameters.txt").write_text("gain 0.9771\n")
     with pytest.raises(MeasureError, match="has no"):
         read_nominal(tmp_path)
+
+
+def test_the_pair_model_runs_from_relative_folders(pair_model, tmp_path, monkeypatch):
+    folder, compiled = pair_model
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "built").mkdir()
+    (tmp_path / "built" / "iq_bench").write_bytes(compiled.read_bytes())
+    codes = run_pair(pathlib.Path("relative"), pathlib.Path("built") / "iq_bench", {"noise_on": 0.0},
+                     {"noise_on": 0.0}, 0.9, 1.2, AMPLITUDE, 31, 64)
+    assert codes[0].size == 64
