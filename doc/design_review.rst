@@ -5,7 +5,8 @@ The plan was reviewed before any design work by working concrete cases through i
 operation, limits and mode changes, and the budgets. A second reading of the plan added cases S1 to
 S3, and a reading of the first cut's netlists, benches and figures with the kit's capacitor model
 added DR11 to DR18, and the sampler deck's first run added DR19. A reading of the release that met
-every row, as a design review looking for faults that no bench shows, added DR20 to DR27. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+every row, as a design review looking for faults that no bench shows, added DR20 to DR27, and the
+modes and the I/Q pair, read the same way as they were built, added DR28 to DR32. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Runs now" means the test is part of ``make test``; otherwise the row names the
 part that will bring it. Figures in the failing cases and fixes are the review's own hand
 calculations, not simulations. Figures under "Covered by" come from the CI run named in README.md's
@@ -287,6 +288,60 @@ every other block on its schematic.
      - make sndr-weight-draw, outside CI, recorded in doc/sndr_mismatch.md with the INL and DNL
        plot of its lowest seed (doc/plots/inl_dnl_weight_draw.png): 20 of 20 seeds from 58.46 to
        59.91 dB with the CI run's fast_hot parameters.
+   * - DR28
+     - The controller's power from its own switching activity (a converting run of the controller
+       bench on the routed netlist, read by OpenSTA at the typical library) is 341.7 uW at tt,
+       2.4 times the analog blocks' 141 uW, and more than the 179 uW of the flow's vectorless
+       estimate at its slow corner. Most of it is the flops' internal power at 60 MHz. The
+       figures of merit with the controller are three times those of the analog blocks.
+     - Serious for the figures of merit, outside the power row
+     - None in this release. The power row holds the analog blocks, as the specification states.
+       Clock gating of the search and synchroniser flops, and leaving the dout register to load
+       once a conversion, are the first candidates; each moves the timing that the flow closed
+       with 0.027 ns to spare.
+     - flow bench, figure controller_power_uw (runs now, printed, no row); the datasheet's
+       figures of merit use it.
+   * - DR29
+     - A trim search that starts inside a conversion would strobe the comparator with the trim
+       lines moving and deliver a code decided on two trim codes; a load applied at once would do
+       the same. A mode input that changes near a clock edge could start part of the state a
+       cycle late, as the release of rst_n could before DR13.
+     - Serious
+     - Each mode input passes a two-flop synchroniser cleared by rst_n; the controller changes
+       mode only where a conversion or a search ends (or on any edge while powered down), and a
+       loaded code takes effect where a conversion starts.
+     - controller bench, row controller_bench, with case files for requests, loads and
+       power-down (runs now); fault trim_request_mid_conversion aimed at controller_bench (runs
+       now).
+   * - DR30
+     - Power-down was specified as leakage only, but the clock keeps running into clock_gen and
+       the sampling switches hold with their boost capacitors charged; a gate that switched with
+       the clock in power-down would alone cost about 2 uW per 10 fF at 60 MHz.
+     - Minor
+     - None needed: clock_gen gates the clock with each enable at its first stage, and the
+       controller holds every enable low. clock_gen is still the largest share of the
+       power-down figure.
+     - adc bench, rows pd_power at tt and pd_power_every_corner (runs now), each block's share
+       printed.
+   * - DR31
+     - The two channels of the pair share the reference through the bench's 20 ohm source and
+       21 pF each of decoupling. Each bit step of one channel draws charge that the other channel's
+       array sees within the same clock cycle, so one channel's codes could move with the other's
+       activity.
+     - Serious for the pair
+     - None needed at 20 ohm. A copy with a 1 kOhm source moved I's codes by up to 8 LSB, which
+       the crosstalk row fails (doc/failures.md).
+     - iq bench, rows iq_crosstalk and iq_dc_codes at tt (runs now).
+   * - DR32
+     - The image-rejection record draws each channel's offset, trim and top-plate gain from
+       transistor runs but gives both channels the nominal sampler, so no sampling skew from
+       mismatch enters it, and the pair's transistor bench runs at tt without mismatch.
+     - Minor
+     - None in this release. A skew of dt gives a phase error of 2 pi f dt, 1.5e-5 rad for 1 ps at
+       2.4 MHz, an image near 130 dB down, so tens of picoseconds would be needed to reach the
+       recorded 79 dB.
+     - make iq-pair, outside CI (doc/iq_pair.md); iq bench, row iq_sampling_skew, printed (runs
+       now).
    * - S1
      - The SNDR row takes nothing from the bootstrapped switch, and the adc bench applies only DC.
        A sampler giving 50 dB at slow_cold would leave the true SNDR near 49.5 dB while the model
