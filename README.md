@@ -49,6 +49,19 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
   dummies at the ends of each row and a guard ring round each row. Its drawn wiring (29.9 fF on xp
   and 29.1 fF on xn, extracted by `signoff run signoff/comparator.toml` on commit 47b673f)
   replaces the MIM loads that the schematic first had.
+- The controller has three modes beside the start-up trim. trim_req runs the trim search again
+  at the end of the conversion in progress, so the radio can re-trim between bursts as the die
+  warms, without a reset. trim_load sets the trim code from trim_in[4:0] without a search, and
+  trim_code reads back the code in use. pd powers the channel down at the end of the conversion
+  in progress: the switches hold, the strobes stop and the DAC is parked, and a fresh
+  conversion starts on its release with the code kept. Every mode input passes a two-flop
+  synchroniser, and the controller changes mode only where a conversion or a search ends.
+- Each analog block has its own supply pin (vdd_sw, vdd_cmp, vdd_clk, vdd_dac), all at one
+  level, so that the adc bench measures each block's power from its own source.
+- The I/Q pair (spice/sar_adc_iq.spice) is two whole channels on one clock, one reset and one
+  reference pin, each with its own sar_ctrl, so both sample on the same clock edge. ngspice runs
+  one Icarus simulation a process, so in the benches both controllers run in one d_cosim shell
+  (rtl/sar_ctrl_pair_cosim.sv).
 - The comparator, the CDAC and the bootstrap switches run from their extracted netlists
   (capacitance only) under every row; the short switch, the drivers, clock_gen and vref_decap
   are still schematics.
@@ -182,6 +195,8 @@ make top-plate      # model against 10 fF and 50 fF more on top_p at tt, outside
 make sndr-mismatch  # model bench on 20 mismatch samples at fast_hot, outside CI (doc/sndr_mismatch.md)
 make sndr-weight-draw  # the model with CDAC weights drawn at 1.12% a unit, 20 seeds, outside CI (doc/sndr_mismatch.md)
 make datasheet-plots  # the datasheet's PNG plots in doc/plots from a sign-off and make sndr-mismatch
+make offset-drift  # threshold drift after a 27 C trim at -40 C and 85 C, 20 samples at tt, outside CI (doc/offset_drift.md)
+make iq-pair  # image rejection of 20 pairs of mismatch samples in the pair model, outside CI (doc/iq_pair.md)
 ```
 
 `make` prints the trim code the controller found and the eight raw DC codes. `.ci/run` installs
@@ -218,26 +233,30 @@ project's own open items.
 | vref | in | 1.2 V reference, 20 ohm source in the benches, decoupled on chip by 21 pF |
 | clk | in | 60 MHz clock from a kit standard-cell buffer |
 | rst_n | in | asynchronous reset, active low; the sampling switches hold while it is low, and the trim runs after its release |
+| pd | in | power-down request, a level, taken at the end of the conversion or search in progress |
+| trim_req | in | re-trim request, on its rising edge; the search runs at the end of the conversion in progress |
+| trim_load, trim_in[4:0] | in | trim override: trim_in becomes the trim code at the start of the next conversion |
 | dout[9:0] | out | offset binary code, valid with dvalid |
 | dvalid | out | high for one cycle a conversion |
-| ready | out | high once the trim is done |
-| trim_code[4:0] | out | sign and magnitude of the trim code found at start-up |
-| vdd, vss | supply | analog supply; the controller and its buffers have their own |
+| ready | out | high while conversions run; low in reset, in a trim search and in power-down |
+| trim_code[4:0] | out | sign and magnitude of the trim code in use, searched or loaded |
+| vdd_sw, vdd_cmp, vdd_clk, vdd_dac, vss | supply | analog supplies, one a block at one level, and ground; the controller and its buffers have their own |
 
 A conversion takes 12 clock cycles (200 ns). The release of rst_n passes a two-flop synchroniser,
 so the trim code is final at the 37th clock edge after the release and the first conversion starts
-at the 42nd. The datasheet (doc/datasheet.md) gives the pins, conditions and every row.
+at the 42nd. Each mode input passes its own two-flop synchroniser. The datasheet (doc/datasheet.md)
+gives the pins, the timing of each mode, the conditions and every row.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics drawn in xschem, each with its symbol |
-| spice/ | hand-written analog core, and the CDAC netlist with its generator |
+| spice/ | hand-written analog core and I/Q pair, and the CDAC netlist with its generator |
 | layout/ | the Magic scripts that draw the comparator with its trim array, one CDAC side and the bootstrap switch, and their plot |
 | crossings/ | the corners at the crossings of the specification's ranges and their table |
-| rtl/ | the controller and its d_cosim wrapper |
-| model/ | the real-number model of the channel and its tone and DC testbench |
+| rtl/ | the controller, its d_cosim wrapper and the pair's wrapper of two controllers |
+| model/ | the real-number model of the channel, its tone testbench and the I/Q pair's testbench |
 | flow/ | the controller's place-and-route settings, constraints and flow script |
 | benches/ | ngspice decks and command benches of signoff/flensar.toml |
 | measure/ | measurement code used by the benches |
