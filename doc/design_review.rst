@@ -338,7 +338,7 @@ every other block on its schematic.
        mismatch enters it, and the pair's transistor bench runs at tt without mismatch.
      - Minor
      - None in this release. A skew of dt gives a phase error of 2 pi f dt, 1.5e-5 rad for 1 ps at
-       2.4 MHz, an image near 130 dB down, so tens of picoseconds would be needed to reach the
+       2.4 MHz, an image 102 dB down, so about 15 ps of skew would be needed to reach the
        recorded 79 dB.
      - make iq-pair, outside CI (doc/iq_pair.md); iq bench, row iq_sampling_skew, printed (runs
        now).
