@@ -21,6 +21,7 @@ NETLISTS = {
     "noise": "comparator extracted",
     "trim": "comparator extracted, clock_gen schematic",
     "adc": "comparator, CDAC and bootstrap switch extracted, rest schematic",
+    "iq": "comparator, CDAC and bootstrap switch extracted, rest schematic, both channels",
     "model": "model, from comparator, CDAC and bootstrap switch extracted and rest schematic",
     "sampler": "bootstrap switch, CDAC and comparator extracted, rest schematic",
     "switches": "bootstrap switch and CDAC extracted, short switch and clock_gen schematic",

@@ -737,3 +737,19 @@ in place of 20 ohm (reference time constant 21 ns against a 16.7 ns clock) was r
 (`signoff sim signoff/flensar.toml iq --corner tt` on a copy of commit be8e8c7): I's codes
 moved by up to 8 LSB when Q converted, and the worse channel's DC error was 16.1 LSB, so
 iq_crosstalk and iq_dc_codes both failed. The 20 ohm source is what the specification gives.
+
+## CI over its 75 minutes with the pair
+
+The CI run of commit 9a479b2 was green but took 4623 s (77 minutes) and 350 CPU-minutes alone on
+8 cores. The I/Q pair's bench runs two decks of two whole channels side by side (1320 and 1329 s)
+and started late in the whole circuit's spec rows, and the faults (1309 s) run after those rows.
+The adc bench's power-down window also added about a quarter to its conversion deck at each
+corner. Not fixed yet: the pair's decks and the power-down window are the first places to cut
+(signoff/pending, ci_cost).
+
+## Power-down leakage at fast_hot
+
+Power-down took 2.80 uW at fast_hot against 0.031 uW at tt (CI run of commit 9a479b2), so the
+stretch aim of 1 uW at every corner is missed there: the sampling switches leak 1.16 uW and
+clock_gen 1.22 uW at ff and 85 C. The specification's condition, tt, is met. Not fixed yet
+(signoff/pending, pd_power_every_corner_aim).
