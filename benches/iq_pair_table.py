@@ -11,6 +11,7 @@ import sys
 
 import numpy as np
 
+from benches.offset_drift_table import read_runs
 from benches.parameters import write_parameters
 from benches.runner import ROOT, BenchError
 from measure import spectrum
@@ -27,8 +28,6 @@ PAIR_SOURCES = ["rtl/sar_ctrl.sv", "model/flensar_comparator_model.sv", "model/f
 CHANNEL = ("offset_mv", "measured_offset_mv", "trim_step_mv", "trimmed_code", "residual_offset_mv", "top_plate_gain")
 POINT = re.compile(r"^\* (\S+) sample (\d+)\s*$")
 NOMINAL = re.compile(r"^\* (\S+)\s*$")
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-CELL = re.compile(r"^\* (\w+)(, extracted by \w+)?\s*$", re.M)
 
 
 # THE PAIR MODEL
@@ -73,44 +72,10 @@ def run_pair(work, compiled, parameters_i, parameters_q, vcm, vref, amplitude, s
 
 
 # RUNS
-def figures_of(folder):
-    log = folder / "command.log"
-    text = log.read_text() if log.is_file() else ""
-    figures = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    lines = [line.strip() for line in text.split("\n") if line.strip()]
-    return figures, (lines[-1] if lines else "the run left no command.log")
-
-
 def read_channels(spec):
     """{sample: figures} of the runs with every channel figure, {sample: reason} of the others, the
     corners, and the cell lists of the runs (name, extracted or not)."""
-    channels, failed, corners, netlists = {}, {}, set(), set()
-    for folder in sorted(spec.glob("*/")):
-        header = folder / "header.spice"
-        if not header.is_file():
-            continue
-        first = header.read_text().split("\n", 1)[0]
-        found = POINT.match(first)
-        if not found:
-            if NOMINAL.match(first):
-                continue
-            raise MeasureError(f"{header} does not name a sample")
-        corners.add(found[1])
-        cells = folder / "cells.spice"
-        if cells.is_file():
-            netlists.add(tuple(CELL.findall(cells.read_text())))
-        sample = int(found[2])
-        figures, last = figures_of(folder)
-        if all(math.isfinite(figures.get(name, math.nan)) for name in CHANNEL):
-            channels[sample] = figures
-        else:
-            failed[sample] = last
-    return channels, failed, corners, netlists
+    return read_runs(spec, CHANNEL)
 
 
 def pairs(samples):
