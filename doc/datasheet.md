@@ -25,7 +25,7 @@ reference pin.
 
 | Block | Content |
 |---|---|
-| bootstrap_switch | 32 um NMOS sampling switch with a 1.2 pF boost capacitor (two 17 um MIM), a thick-oxide cascode (Mgp) above the gate pull-down, one a side; drawn in Magic |
+| bootstrap_switch | 36 um NMOS sampling switch with a 1.2 pF boost capacitor (two 17 um MIM), a thick-oxide cascode (Mgp) above the gate pull-down, one a side; drawn in Magic |
 | cdac | 512 cap_mim_m3_1 units of 2.5 um by 2.5 um a side (7.2 pF), split-half bits 8 to 1, one LSB unit and one dummy, placed common-centroid inside a ring of 100 dummy units; drawn in Magic |
 | cdac_driver | one inverter a bottom-plate line between vref and vss, scaled with the bit |
 | short_switch | transmission gate that joins the top plates for the trim (at most 1.0 kOhm) |
