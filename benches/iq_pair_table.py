@@ -12,8 +12,8 @@ import sys
 import numpy as np
 
 from benches.offset_drift_table import read_runs
-from benches.parameters import write_parameters
-from benches.runner import ROOT, BenchError
+from benches.parameters import compile_model, write_parameters
+from benches.runner import BenchError
 from measure import spectrum
 from measure.iq import exact_image_rejection_db, image_floor_db, image_rejection_db
 from measure.waveform import MeasureError
@@ -32,16 +32,7 @@ NOMINAL = re.compile(r"^\* (\S+)\s*$")
 
 # THE PAIR MODEL
 def compile_pair(folder):
-    sources = [ROOT / source for source in PAIR_SOURCES]
-    missing = [str(path) for path in sources if not path.is_file()]
-    if missing:
-        raise BenchError(f"model sources missing: {', '.join(missing)}")
-    compiled = folder / "iq_bench"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", "flensar_iq_bench", *map(str, sources)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"iverilog failed: {done.stderr.strip()}")
-    return compiled
+    return compile_model(folder, PAIR_SOURCES, "flensar_iq_bench", "iq_bench")
 
 
 def run_pair(work, compiled, parameters_i, parameters_q, vcm, vref, amplitude, signal_bin, count, minutes=20):

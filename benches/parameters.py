@@ -234,14 +234,15 @@ def block_parameters(folder, vdd, vref, temperature, gains):
 
 
 # MODEL
-def compile_model(folder):
-    sources = [ROOT / source for source in MODEL_SOURCES]
+def compile_model(folder, sources=MODEL_SOURCES, top="flensar_tone_bench", name="model_bench"):
+    """A model testbench compiled by Icarus into folder; the tone bench unless told otherwise."""
+    sources = [ROOT / source for source in sources]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise BenchError(f"model sources missing: {', '.join(missing)}")
-    compiled = folder / "model_bench"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", "flensar_tone_bench",
-                           *map(str, sources)], capture_output=True, text=True)
+    compiled = folder / name
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), "-s", top, *map(str, sources)],
+                          capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
     return compiled
