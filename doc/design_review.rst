@@ -322,7 +322,9 @@ every other block on its schematic.
        controller holds every enable low. clock_gen is still the largest share of the
        power-down figure.
      - adc bench, rows pd_power at tt and pd_power_every_corner (runs now), each block's share
-       printed.
+       printed. A copy whose clock_gen netlist passes the clock to the strobe whatever cmp_en
+       says (`signoff sim signoff/flensar.toml adc --corner tt` on a copy of commit c2441e4)
+       read 39.3 uW in power-down, so pd_power fails on a clock that reaches the comparator.
    * - DR31
      - The two channels of the pair share the reference through the bench's 20 ohm source and
        21 pF each of decoupling. Each bit step of one channel draws charge that the other channel's
