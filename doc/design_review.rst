@@ -6,12 +6,13 @@ operation, limits and mode changes, and the budgets. A second reading of the pla
 S3, and a reading of the first cut's netlists, benches and figures with the kit's capacitor model
 added DR11 to DR18, and the sampler deck's first run added DR19. A reading of the release that met
 every row, as a design review looking for faults that no bench shows, added DR20 to DR27, and the
-modes and the I/Q pair, read the same way as they were built, added DR28 to DR32. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. "Runs now" means the test is part of ``make test``; otherwise the row names the
-part that will bring it. Figures in the failing cases and fixes are the review's own hand
-calculations, not simulations. Figures under "Covered by" come from the CI run named in README.md's
-results, with the comparator, the CDAC and the bootstrap switches extracted from their layouts and
-every other block on its schematic.
+modes and the I/Q pair, read the same way as they were built, added DR28 to DR32, and a reading of
+the datasheet against its records added DR33. Each row gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. "Runs now" means the test is part of
+``make test``; otherwise the row names the part that will bring it. Figures in the failing cases and
+fixes are the review's own hand calculations, not simulations. Figures under "Covered by" come from
+the CI run named in README.md's results, with the comparator, the CDAC and the bootstrap switches
+extracted from their layouts and every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -344,6 +345,12 @@ every other block on its schematic.
        recorded 79 dB.
      - make iq-pair, outside CI (doc/iq_pair.md); iq bench, row iq_sampling_skew, printed (runs
        now).
+   * - DR33
+     - The re-trim windows did not name the record's 1.8 V supply, which a moving supply breaks,
+       nor the fast_hot power-down figure its trim code (zero).
+     - Minor
+     - The datasheet names both conditions.
+     - Documents only.
    * - S1
      - The SNDR row takes nothing from the bootstrapped switch, and the adc bench applies only DC.
        A sampler giving 50 dB at slow_cold would leave the true SNDR near 49.5 dB while the model

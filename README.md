@@ -49,11 +49,11 @@ runs from 1.62 to 1.98 V and -40 to 85 C, with a 1.2 V reference (2.4 V differen
   dummies at the ends of each row and a guard ring round each row. Its drawn wiring (29.9 fF on xp
   and 29.1 fF on xn, extracted by `signoff run signoff/comparator.toml` on commit 47b673f)
   replaces the MIM loads that the schematic first had.
-- The controller has three modes beside the start-up trim. trim_req runs the trim search again
-  at the end of the conversion in progress, so the radio can re-trim between bursts as the die
-  warms, without a reset. trim_load sets the trim code from trim_in[4:0] without a search, and
-  trim_code reads back the code in use. pd powers the channel down at the end of the conversion
-  in progress: the switches hold, the strobes stop and the DAC is parked, and a fresh
+- The controller has three modes beside the start-up trim. trim_req runs the trim search again at
+  the end of the conversion in progress, so the radio can re-trim between bursts as the die warms
+  or the supply moves, without a reset. trim_load sets the trim code from trim_in[4:0] without a
+  search, and trim_code reads back the code in use. pd powers the channel down at the end of the
+  conversion in progress: the switches hold, the strobes stop and the DAC is parked, and a fresh
   conversion starts on its release with the code kept. Every mode input passes a two-flop
   synchroniser, and the controller changes mode only where a conversion or a search ends.
 - Each analog block has its own supply pin (vdd_sw, vdd_cmp, vdd_clk, vdd_dac), all at one
@@ -140,12 +140,12 @@ From the CI run of commit 9a479b2. Min, typical and max are taken over the corne
 
 The model bench gave an SNDR (model) of 59.60 dB at tt, 60.15 dB at slow_cold and 59.04 dB at
 fast_hot. The adc bench found the eight raw codes 51, 183, 314, 446, 578, 709, 841 and 972 at tt,
-and the model gave the same codes but 52 for the first. The analog power at tt is 141.1 uW:
-16.8 uW for the sampling and short switches, 37.7 uW for the comparator, 9.9 uW for clock_gen,
-17.0 uW for the DAC's gate buffers and 59.6 uW from the reference, each from its own source. In
-power-down the analog blocks take 0.031 uW at tt, 0.0077 uW at slow_cold and 2.80 uW at fast_hot
-(the stretch aim of 1 uW at every corner is missed there). The routed controller has 399 cells on
-7,292 um2, +0.0265 ns of setup and +0.1585 ns of hold slack, and takes 341.7 uW at tt from the
+and the model gave the same codes but 52 for the first. The analog power at tt is 141.1 uW: 16.8 uW
+for the sampling and short switches, 37.7 uW for the comparator, 9.9 uW for clock_gen, 17.0 uW for
+the DAC's gate buffers and 59.6 uW from the reference, each from its own source. In power-down the
+analog blocks take 0.031 uW at tt, 0.0077 uW at slow_cold and 2.80 uW at fast_hot with trim code
+zero (the stretch aim of 1 uW at every corner is missed there). The routed controller has 399 cells
+on 7,292 um2, +0.0265 ns of setup and +0.1585 ns of hold slack, and takes 341.7 uW at tt from the
 switching activity of 400 conversions on its routed netlist, 2.4 times the analog blocks. The I/Q
 pair at tt converted the eight inputs on both channels with 0.71 LSB of DC error each, I's codes
 did not move with Q converting (0 LSB) and the two channels held 0.42 ps apart. The faults check
@@ -178,8 +178,9 @@ Seven records are kept outside CI, each with its failures:
 - The top-plate check (`make top-plate`, doc/top_plate_check.md, commit 52d56c5) also predates
   the drawn front end and was not run again.
 - Offset drift after trim (`make offset-drift`, doc/offset_drift.md, runs on commit 3540349, tt,
-  comparator extracted): with the 27 C code held, the threshold of 20 samples moved by at most
-  1.36 mV at -40 C or 85 C, the largest residual 2.09 mV; 3 of 20 went beyond 1.5 mV.
+  comparator extracted): with the code found at 1.8 V and 27 C held, the threshold of 20 samples
+  moved by at most 1.36 mV at -40 C or 85 C and 1.8 V, the largest residual 2.09 mV; 3 of 20
+  went beyond 1.5 mV. The supply was not moved.
 - I/Q image rejection (`make iq-pair`, doc/iq_pair.md, runs on commit e87e292): 20 pairs of tt
   mismatch samples in the pair model at 2.4 MHz, 79.0 dB at worst and 92.7 dB at the median.
 

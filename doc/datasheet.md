@@ -217,28 +217,37 @@ the charge that the running clock couples into those gates.
 |---|---|
 | tt | 0.031 |
 | slow_cold | 0.0077 |
-| fast_hot | 2.80 |
+| fast_hot | 2.80 (trim code zero) |
 
 At tt clock_gen takes 20.1 nW, about two thirds, of it. Power-down is held to 1 uW at tt (row pd_power). Row pd_power_every_corner
 prints it at every corner against a stretch aim of 1 uW, which fast_hot misses: there the
-sampling switches (1.16 uW) and clock_gen (1.22 uW) leak most.
+sampling switches (1.16 uW) and clock_gen (1.22 uW) leak most. The bench's part holds the code
+that its own trim found, which at fast_hot is zero. The trim array's select gates run from
+vdd_cmp and their leakage depends on the code held, so a part whose offset needs a non-zero
+trim code leaks more on vdd_cmp in power-down than the table shows.
 
 ## Offset drift and re-trim
 
 The trim code found at start-up is kept until the next reset, request or load, while the die's
 temperature moves. `make offset-drift` (doc/offset_drift.md, runs on commit 3540349, comparator
-extracted, clock_gen schematic) trimmed 20 mismatch samples at tt and 27 C with the
-controller's search, held the code, and found the threshold again at -40 C and 85 C in the same
-ngspice process, so on the same draw. The largest drift of the trimmed threshold was 1.36 mV
-(27 C to -40 C), at most 20.3 uV a degree, and the largest residual with the code held was
-2.09 mV, within the 2.5 mV of the residual row; 3 of the 20 samples went beyond the 1.5 mV
-stretch figure.
+extracted, clock_gen schematic) trimmed 20 mismatch samples at tt, 1.8 V and 27 C with the
+controller's search, held the code, and found the threshold again at -40 C and 85 C with the
+supply unchanged, in the same ngspice process, so on the same draw. The largest drift of the
+trimmed threshold was 1.36 mV (27 C to -40 C), at most 20.3 uV a degree, and the largest
+residual with the code held was 2.09 mV, within the 2.5 mV of the residual row; 3 of the 20
+samples went beyond the 1.5 mV stretch figure.
 
 The radio should therefore re-trim (a pulse on trim_req between bursts, 40 clock cycles with
 ready low) whenever the die has moved by more than 70 C from the temperature of the last trim to
 hold the 2.5 mV budget, and by more than 20 C to hold 1.5 mV. These windows take the fastest of
 the 20 samples' drifts against the largest residual that the trim leaves; they are not a bound on
 the population.
+
+The windows hold only at the supply of the last trim (1.8 V in the record). The shift that a
+held trim code makes depends on the supply, so a change of supply moves the trimmed threshold
+even at a steady temperature. The radio should therefore re-trim after the supply has moved as
+well as after the temperature has, for example after a change of the regulator's setting. The
+record did not move the supply, so it gives no window for it.
 
 ## I/Q pair
 
@@ -366,4 +375,5 @@ of commit 1c0d666, the model reached 57 dB on 20 of 20 seeds, from 58.46 to 59.9
   open in signoff/pending). At tt and slow_cold every device stays within 1.95 V.
 - The controller's power comes from a gate-level run without delays, so glitch power is not
   counted, and it is not part of the power row.
-- Power-down leaks 2.80 uW at fast_hot, over the 1 uW that holds at tt.
+- Power-down leaks 2.80 uW at fast_hot with trim code zero, over the 1 uW that holds at tt, and
+  a non-zero trim code leaks more on vdd_cmp.
