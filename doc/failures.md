@@ -740,16 +740,18 @@ iq_crosstalk and iq_dc_codes both failed. The 20 ohm source is what the specific
 
 ## CI over its 75 minutes with the pair
 
-The CI run of commit 9a479b2 was green but took 4623 s (77 minutes) and 350 CPU-minutes alone on
-8 cores. The I/Q pair's bench runs two decks of two whole channels side by side (1320 and 1329 s)
-and started late in the whole circuit's spec rows, and the faults (1309 s) run after those rows.
-The adc bench's power-down window also added about a quarter to its conversion deck at each
-corner. Not fixed yet: the pair's decks and the power-down window are the first places to cut
-(signoff/pending, ci_cost).
+The CI run of commit 9a479b2 was green but took 4623 s (77 minutes) and 350 CPU-minutes alone on 8
+cores. The I/Q pair's bench runs two decks of two whole channels side by side (1320 and 1329 s) and
+started late in the whole circuit's spec rows, and the faults (1309 s) run after those rows. The
+adc bench's power-down window also added about a quarter to its conversion deck at each corner. Not
+fixed yet: the pair's decks and the power-down window are the first places to cut (signoff/pending,
+ci_cost). The CI run of commit e8de32d, whose figures are those of 9a479b2, took 4252 s and 311
+CPU-minutes on the same machine, so the wall time of one tree moves by about 8% between runs; it is
+still over the aims.
 
 ## Power-down leakage at fast_hot
 
-Power-down took 2.80 uW at fast_hot against 0.031 uW at tt (CI run of commit 9a479b2), so the
-stretch aim of 1 uW at every corner is missed there: the sampling switches leak 1.16 uW and
-clock_gen 1.22 uW at ff and 85 C. The specification's condition, tt, is met. Not fixed yet
-(signoff/pending, pd_power_every_corner_aim).
+Power-down took 2.80 uW at fast_hot, with trim code zero, against 0.031 uW at tt (CI run of commit
+9a479b2), so the stretch aim of 1 uW at every corner is missed there: the sampling switches leak
+1.16 uW and clock_gen 1.22 uW at ff and 85 C. The specification's condition, tt, is met. Not fixed
+yet (signoff/pending, pd_power_every_corner_aim).
