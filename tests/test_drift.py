@@ -295,3 +295,20 @@ def test_the_table_of_a_whole_run_has_no_failures(tmp_path):
     text, broken = document(tmp_path / "drift", tmp_path / "check", 2, 1, "abc1234", 30)
     assert not broken
     assert text.endswith("## Failures\n\nNone.\n")
+
+
+def test_the_table_names_the_supply_of_its_corner(tmp_path):
+    from benches.offset_drift_table import document
+    drift, check = tmp_path / "drift" / "spec" / "offset_drift", tmp_path / "check" / "spec" / "offset_drift_check"
+    run_folder_for(drift, 1, drift_log())
+    run_folder_for(check, 1, check_log())
+    text, _ = document(tmp_path / "drift", tmp_path / "check", 1, 1, "abc1234", 30)
+    assert "mismatch samples at 1.8 V and 27 C" in text
+    assert "They hold at the supply of the trim (1.8 V in every run here)." in text
+
+
+def test_a_corner_outside_the_limits_fails():
+    from benches.offset_drift_table import corner_supply
+    assert corner_supply("fast_hot") == 1.98
+    with pytest.raises(MeasureError, match="nocorner"):
+        corner_supply("nocorner")
